@@ -3,7 +3,8 @@
 * Ports
 *   VDD, VSS  3.3 V supply (3.135..3.465 V)
 *   VDRV      input: 150 kHz sine 0.45..2.85 V from the bench (gate load only)
-*   XA, XB    inputs: common-mode sense of the driver outputs, 2 x 10 kOhm rppd averaging to XCM
+*   XA, XB    inputs: common-mode sense of the driver outputs, gate load only (about 0.5 pF each): each
+*             sense device of the input pairs is split in two halves, one gated by XA, one by XB
 *             (the loop makes them follow VDRV: the input pairs ride 0.45..2.85 V)
 *   PG, NG    outputs: gates of drv_out's PMOS and NMOS units (and its Miller capacitors);
 *             PG near VDD - 0.6 V, NG near 0.6 V at rest
@@ -56,26 +57,29 @@ XMPD2 VGPAB VGPAB PD1 PD1 sg13_hv_pmos w=20u l=0.5u ng=5 as=4.4p ad=4.4p ps=26.2
 * replica of 24 output PMOS units (2 um, L=0.5 each): 0.21 uA a unit, pmos L=0.5 gm/ID=19
 XMPD1 PD1 PD1 VDD VDD sg13_hv_pmos w=48u l=0.5u ng=24 as=9.72p ad=9.12p ps=61.72u pd=57.12u
 *
-* ---- common-mode sense: XCM = (XA + XB)/2, 2 x 10 kOhm; pole 5 kOhm x 0.6 pF (input gates) near
-* 50 MHz, 12 x the loop's crossing (20 kOhm each cost 1.5 deg of margin); XA - XB is held near 0 by ca,
-* so the 20 kOhm between the outputs carries a few nA
-XRSA XA XCM VSS rppd w=1e-6 l=38.19e-6 b=0
-XRSB XB XCM VSS rppd w=1e-6 l=38.19e-6 b=0
+* ---- common-mode sense without a resistive load (design review R24): the sense device of each input
+* pair is split in two halves gated by XA and XB that share source and drain, so the pair compares
+* (XA + XB)/2 with VDRV. A resistive average (2 x 10 kOhm between XA and XB) would sit across the CA's
+* differential virtual ground and take about 14 % of its feedback factor. The halves sum exactly for the
+* common mode; the difference XA - XB (held within tens of mV by ca) enters only at second order
+* (weak inversion: n UT ln cosh((XA - XB) / 2 n UT), about 1 mV at 17 mV).
 *
 * ---- complementary input, tail current steered
 * PMOS tail 20 uA (mirror 2:1 of MPB); VSD >= 0.9 V at VDRV 0.45 V
 XMPT CSP VBP VDD VDD sg13_hv_pmos w=120u l=1u ng=20 as=24.6p ad=22.8p ps=140.2u pd=127.6u
 * PMOS pair, 10 uA each at balance: pmos L=0.5 gm/ID=21 (0.069 uA/um) in 144 um, to match the NMOS
-* pair's gm (PMOS gm/ID tops out near 25); body on CSP
-XM3 BL XCM CSP CSP sg13_hv_pmos w=144u l=0.5u ng=16 as=30.06p ad=27.36p ps=168.7u pd=150.1u
+* pair's gm (PMOS gm/ID tops out near 25); body on CSP. The sense side is two 72 um halves (XA, XB)
+XM3A BL XA CSP CSP sg13_hv_pmos w=72u l=0.5u ng=8 as=16.38p ad=13.68p ps=93.64u pd=75.04u
+XM3B BL XB CSP CSP sg13_hv_pmos w=72u l=0.5u ng=8 as=16.38p ad=13.68p ps=93.64u pd=75.04u
 XM4 BR VDRV CSP CSP sg13_hv_pmos w=144u l=0.5u ng=16 as=30.06p ad=27.36p ps=168.7u pd=150.1u
 * tail switch: takes the tail current once CSP > VREF + VSG, i.e. input CM above about VREF
 XMSW TAILD VREF CSP CSP sg13_hv_pmos w=72u l=0.5u ng=8 as=16.38p ad=13.68p ps=93.64u pd=75.04u
 * steered current -> NMOS tail: nmos L=2 gm/ID=12 at 20 uA (0.405 uA/um) -> 48 um; Vdsat about 0.17 V
 XMNDT TAILD TAILD VSS VSS sg13_hv_nmos w=48u l=2u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
 XMNT CSN TAILD VSS VSS sg13_hv_nmos w=48u l=2u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
-* NMOS pair, 10 uA each at balance: nmos L=1 gm/ID=20 (0.176 uA/um) -> 56 um
-XM1 TL XCM CSN VSS sg13_hv_nmos w=56u l=1u ng=4 as=14.84p ad=10.64p ps=86.12u pd=57.52u
+* NMOS pair, 10 uA each at balance: nmos L=1 gm/ID=20 (0.176 uA/um) -> 56 um; sense side two 28 um halves
+XM1A TL XA CSN VSS sg13_hv_nmos w=28u l=1u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u
+XM1B TL XB CSN VSS sg13_hv_nmos w=28u l=1u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u
 XM2 TR VDRV CSN VSS sg13_hv_nmos w=56u l=1u ng=4 as=14.84p ad=10.64p ps=86.12u pd=57.52u
 * the steered current also returns to the top nodes (half each), so the summing branches keep
 * 16 uA whichever pair conducts (the class-AB quiescent does not move with VDRV)
