@@ -15,7 +15,8 @@ calib: the whole channel on transistors, calibrating with the logic in d_cosim
 * Sources: supplies through 0.5 ohm, IREF 10 uA with 10 MOhm across it, drive sine through 50 ohm, the
 * 1.2 MHz clock as a 0..vddl sinusoidal oscillator output through 100 ohm, squared by the logic's input
 * bridge at vddl/2 (a pulse source's four breakpoints a cycle cut the time step and doubled the run
-* time); logic outputs through dac_bridges (2 ns edges) and 500 ohm into the level shifters.
+* time); it starts at 0 V (phase -90 deg), not at the bridge's threshold, where it chattered for its first
+* 200 ns and gave the sequencer a few spurious clocks; logic outputs through dac_bridges (2 ns edges) and 500 ohm into the level shifters.
 * Corner parameters: {vdd}, {vddl}, {heavy}.
 * Time step: ngspice lowers trtol to 1 when XSPICE devices are present; here they are all digital or
 * bridges, so `set xtrtol=7` restores the analog default (in a 60 us run at tt: 4276 time points
@@ -39,7 +40,7 @@ IREF vdd iref 10u
 RIREF vdd iref 10Meg
 VDRV vdrv_s 0 sin(1.65 1.2 150k 0 0 0)
 RDRV vdrv_s vdrv 50
-VCLK clk_s 0 sin({vddl/2} {vddl/2} 1.2Meg 200n)
+VCLK clk_s 0 sin({vddl/2} {vddl/2} 1.2Meg 200n 0 -90)
 RCLK clk_s clk 100
 CCLK clk 0 10f
 

@@ -1,8 +1,10 @@
 noise: input-referred differential current noise at 150 kHz, panel attached
 * Row: noise (noise.in_pa_rthz, max 20 pA/rtHz, schematic .noise at tt). Own figures: the same at the
 * drive's extremes, in_lo_pa_rthz (VDRV 0.45 V) and in_hi_pa_rthz (VDRV 2.85 V).
-* Input: a differential AC current source between the pads PAD_A and PAD_B; output: VOP - VON; the
-* input-referred spectrum (inoise_spectrum, A/rtHz) read at 150 kHz. Every block whose noise reaches
+* Input: a differential AC current source between the electrode nodes EA and EB, behind Rp, where the
+* touch enters (design review R14: referred at the pads, the figure read about 6 % low, since a current at
+* the electrode reaches the pad through Cp || Rp, |Z_Cp / (Z_Cp + Rp)| = 0.94 at 150 kHz); output: VOP - VON;
+* the input-referred spectrum (inoise_spectrum, A/rtHz) read at 150 kHz. Every block whose noise reaches
 * VOP - VON is in: the bias from its 10 uA IREF (10 MOhm across it), the ICMFB driver (drv_ota and
 * drv_out), both pir ladders, the panel, the charge amplifier with its feedback closed as in the channel,
 * and the magnitude detector as the CA's load (holding, no reset). Codes as calibrated for the 12 %
@@ -54,7 +56,7 @@ CPA EA 0 313.6p
 RPB PAD_B EB 1380
 CPB EB 0 280p
 
-IIN PAD_A PAD_B dc 0 ac 1
+IIN EA EB dc 0 ac 1
 
 .control
 set num_threads=1

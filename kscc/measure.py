@@ -31,11 +31,14 @@ SAMPLES_PER_PERIOD = 256
 
 def whole_periods(t, y, t0, t1, f=F_DRIVE):
     """The largest whole number n of periods of f in [t0, t1] from t0, as y resampled (linearly) onto
-    SAMPLES_PER_PERIOD points a period: a sum over these points is exact for harmonics up to 127."""
-    n = int(np.floor((t1 - t0) * f + 1e-9))
+    SAMPLES_PER_PERIOD points a period: a sum over these points is exact for harmonics up to 127.
+    A window read off a sampled record (its first and last sample inside the true window) can come out up
+    to one sample short of its true span: the count allows that one sample (design review R25: two periods
+    on a 50 ns grid are 266 samples, 13.30 us, not 1 period)."""
+    dt = t[1] - t[0]
+    n = int(np.floor((t1 - t0 + dt) * f + 1e-9))
     if n < 1:
         raise ValueError(f"window {t0:.4g}..{t1:.4g} s holds no whole period of {f:g} Hz")
-    dt = t[1] - t[0]
     if t0 < t[0] - 1e-3 * dt or t0 + n / f > t[-1] + dt * (1 + 1e-3):
         raise ValueError(f"window {t0:.4g}..{t0 + n / f:.4g} s is outside the record {t[0]:.4g}..{t[-1]:.4g} s")
     if (n / f) / dt < 16:

@@ -4,6 +4,11 @@
 // light side's series-resistor code r (0..15) with early-stopping sweeps, probes the two diagonal
 // neighbours (s+1, r+1) and (s-1, r-1), and repeats until an iteration changes no code (at most
 // MAX_ITER iterations). The codes then hold and done rises.
+// The first r sweep starts at the code expected from s, not at 0: s units of 1.25 % balance a mismatch
+// m = s / 80, whose RC phase a series resistance of about m Rp matches (architecture, the technique),
+// (s / 80) x 1380 ohm = 17 ohm a drive unit, near one 20 ohm step; the optimum found on transistors at the
+// three corners was r = s .. s + 2. So r starts at min(s, 15), which saves about s slots of climbing from 0;
+// the sweep still goes up or down from there to the first rise.
 //
 // One slot is SLOT clocks (42 = 35 us): new codes at clock 1 (registered outputs), settle to clock T_RST
 // (22 clocks, 2.75 drive periods, 4.6 time constants of the CA's RFB CFB), pk_rst high for one clock at
@@ -153,6 +158,9 @@ module kscc_cal #(
         try_r_nx = r - 4'd1;
       end else end_iter = 1'b1;
     end
+    // the first r sweep of the calibration starts at the code expected from s
+    if (state_nx == ST_R_MEAS && state != ST_R_MEAS && iter == 3'd0)
+      try_r_nx = (try_s_nx > 5'd15) ? R_MAX : 4'(try_s_nx);
     if (end_iter) begin
       try_s_nx = s;
       try_r_nx = r;

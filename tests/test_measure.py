@@ -37,6 +37,26 @@ def test_window_takes_whole_periods_only():
         measure.harmonic(t, y, t0=t[0], t1=t[0] + 0.5 / F)
 
 
+@pytest.mark.parametrize("samples, periods", [(266, 2), (267, 2), (200, 1), (533, 4)])
+def test_window_one_sample_short_still_counts_its_periods(samples, periods):
+    """Review finding R25: two periods on a 50 ns grid span 266 or 267 samples (13.30 or 13.35 us); 266
+    must count as two periods, and a window of 1.5 periods as one."""
+    dt = 50e-9
+    t = np.arange(2000) * dt
+    y = 0.4 * np.sin(W * t + 0.2) + 0.1 * np.sin(W * t / 3)  # a slow term that a partial period would leak
+    t0 = t[300]
+    tt, _, n = measure.whole_periods(t, y, t0, t0 + samples * dt)
+    assert n == periods
+    assert tt[-1] < t0 + periods / F
+
+
+def test_two_period_window_amplitude_on_50ns_grid():
+    dt = 50e-9
+    t = np.arange(4000) * dt
+    a = measure.harmonic(t, 0.4 * np.sin(W * t + 0.2), t0=t[700], t1=t[700] + 266 * dt)
+    assert abs(a) == pytest.approx(0.4, rel=1e-3)  # linear resampling of 133 points a period: 2e-4
+
+
 @pytest.mark.parametrize("angle_deg", [90, 180])
 def test_touch_is_phasor_difference(angle_deg):
     """Review finding R4: a 2 mV touch at 90 and 180 degrees to an 80 mV residual (40 times larger)."""

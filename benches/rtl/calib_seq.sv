@@ -4,8 +4,13 @@
 //   1 matched panel, codes 0            2 the same with the 40 fF touch
 //   3 12 % mismatch in, before calibration
 //   4 after calibration (done)           5 the same with the touch
-// Every window is two whole drive periods, after three periods of settling. fin rises at the end,
-// or after TIMEOUT clocks if done never rises (the post script then finds windows 4 and 5 missing).
+// Every window is two whole drive periods. A switch (touch, mismatch) moves one clock after the window
+// before it has closed, never on the clock edge that closes it: on the same edge, the post script's last
+// sample of the window (50 ns grid) could catch the switching spike of the panel (33.6 pF or 40 fF
+// switched onto an electrode at up to 2.85 V), which read about 8 % into the touch reference (design
+// review R16). Each window follows its switch by 2 7/8 periods of settling (4.8 time constants of the CA's
+// RFB CFB). fin rises at the end, or after TIMEOUT clocks if done never rises (the post script then finds
+// windows 4 and 5 missing).
 `timescale 1ns / 1ps
 module calib_seq #(
     parameter int P       = 8,      // clocks a drive period
@@ -31,14 +36,15 @@ module calib_seq #(
     n <= n + 1;
     if (done) seen_done <= 1'b1;
     if (seen_done) d <= d + 1;
-    // before calibration: start-up 6 periods, window 1, touch, window 2, mismatch, window 3
+    // before calibration: start-up 6 periods, window 1, touch, window 2, mismatch, window 3 (a switch one
+    // clock after the window it follows)
     win      <= (n >= 6*P  && n < 8*P)  ? 3'd1 :
                 (n >= 11*P && n < 13*P) ? 3'd2 :
                 (n >= 16*P && n < 18*P) ? 3'd3 :
                 (seen_done && d >= 3*P  && d < 5*P)  ? 3'd4 :
                 (seen_done && d >= 8*P  && d < 10*P) ? 3'd5 : 3'd0;
-    touch_on <= (n >= 8*P && n < 13*P) || (seen_done && d >= 5*P);
-    mis_on   <= (n >= 13*P);
+    touch_on <= (n >= 8*P + 1 && n < 13*P + 1) || (seen_done && d >= 5*P + 1);
+    mis_on   <= (n >= 13*P + 1);
     rst_n    <= (n >= 18*P);
     fin      <= (seen_done && d >= 10*P) || (n >= TIMEOUT);
   end
