@@ -23,7 +23,7 @@ ca_cm: charge-amplifier output common-mode ripple over the full input swing, and
 * their CM, drv_out's drains at drive code 0 on both outputs, gates from 3.3 V levels through 1 kOhm as
 * from ls_up), per side the pir ladder at code 0 and the panel (Rp 1380 ohm to the electrode, Cp 280 pF
 * to ground; +33.6 pF on electrode A through a 10 ohm switch); on VOP, VON the magdet cell (holding:
-* PK_RST, PK_SEL low through 1 kOhm from 0 V; its HA, HB hold capacitors left to themselves, comp not
+* PK_RST, PK_SEL, CMP_CLK low through 1 kOhm from 0 V; its HA, HB hold capacitors left to themselves, comp not
 * instantiated); the channel's wire-load estimates. Bias: the bias cell from a 10 uA IREF with 10 MOhm
 * across it; IB_DRV to drv_ota, IB_CA to ca, IB_MD to magdet.
 * A measure that fails leaves its start value: a 1000 mV ripple, gm 0, and so on.
@@ -61,9 +61,10 @@ VMON VONI VON DC 0 AC 0
 VIA VON FA DC 0 AC 0
 VIB VOP FB DC 0 AC 0
 * output loads: the magnitude detector (holding) and wire estimates as in the channel
-XMD VDD VSS VOP VON PK_RST PK_SEL HA HB IB_MD magdet
+XMD VDD VSS VOP VON PK_RST PK_SEL CMP_CLK HA HB IB_MD magdet
 RPKR PK_RST VSS 1k
 RPKS PK_SEL VSS 1k
+RPKC CMP_CLK VSS 1k
 XCWOP VOP VSS cparasitic c=40f
 XCWON VON VSS cparasitic c=40f
 * inputs: wire estimates (the driver's drains are on XA, XB above)

@@ -12,6 +12,8 @@ magdet: equal detection windows, hold droop, CM-ripple rejection, gain and a 5 m
 *   slot 4  PK_SEL = 0, peak PK plus 20 mV of 150 kHz CM ripple (in phase) on VOP and VON: HA written at
 *           the drive phase of slot 0
 * Figures (mV unless named; "at the strobe" is 5 ns before CMP_CLK rises at the level shifter's input):
+*   held_v       HA at slot 0's strobe, V: the held level at peak PK (the header table of spice/magdet.spice
+*                from `--at pk=...`)
 *   creep_mv     the written hold from its strobe to the end of its slot (just before PK_SEL may toggle),
 *                the largest change of the five slots, signed (row hold_creep, -2..2 mV)
 *   eq_dh_mv     held best minus held trial at the trial's strobe for equal peaks: HA (written in slot 0)
@@ -27,7 +29,7 @@ magdet: equal detection windows, hold droop, CM-ripple rejection, gain and a 5 m
 *   gain         (HB at slot 2's strobe - HB at slot 3's) / (2 D), held volts per volt of peak near PK
 *   cmp_ok       1 if both decisions (slots 2 and 3) are right, read on ls_dn's output at the end of
 *                clock 41 (row hold_compare; with samples = 10, row hold_compare_mismatch)
-*   cmp_dh_mv    the smaller held difference |HA - HB| at those two strobes (D = 11.5 mV of peak gives
+*   cmp_dh_mv    the smaller held difference |HA - HB| at those two strobes (D = 10.5 mV of peak gives
 *                about 5 mV held at a gain near 0.44)
 *   cmp_delay_ns CMP_CLK rising (VDD/2 at comp's CLK pin) to comp's OUT crossing VDD/2, the slowest of the
 *                strobes where OUT changes (slot 3's always does), in ns
@@ -39,10 +41,10 @@ magdet: equal detection windows, hold droop, CM-ripple rejection, gain and a 5 m
 * latch takes its designed power-up state; the first reset comes at 19.2 us.
 * Samples are read on a uniform 2 ns grid (linearize), by index = t / 2 ns; no .meas (its result lines
 * would read as figures).
-* Corner parameters used: {vdd}, {vddl}. Bench parameters: pk (0.1 V), d (0.0115 V).
+* Corner parameters used: {vdd}, {vddl}. Bench parameters: pk (0.1 V), d (0.0105 V).
 
 .param pk = 0.1
-.param d = 0.0115
+.param d = 0.0105
 .param tc = {1/1.2e6}
 .param ts = {42/1.2e6}
 
@@ -76,7 +78,7 @@ XLR  vdd vddl 0 lrst pkrst pkrstb ls_up
 XLC  vdd vddl 0 lclk clk clkb ls_up
 XLS  vdd vddl 0 lsel pksel pkselb ls_up
 
-XMD  vdd 0 vop von pkrst pksel ha hb ibm magdet
+XMD  vdd 0 vop von pkrst pksel clk ha hb ibm magdet
 XCMP vdd 0 ha hb clk cout comp
 XLD  vdd vddl 0 cout dout doutb ls_dn
 CLD  dout 0 0.2p
@@ -176,6 +178,8 @@ if dec[2] < 0.3 * vl and dec[3] > 0.7 * vl and chg[3] > 0.5
   let ok = 1
 end
 let tdns = tdmax * 1e9
+let held = hw[0]
+echo "held_v = $&held"
 echo "creep_mv = $&creep_mv"
 echo "eq_dh_mv = $&eq_dh_mv"
 echo "droop_mv = $&droop_mv"

@@ -11,7 +11,7 @@ stab_ca: charge-amplifier differential loop gain and phase margin with the panel
 * their CM, drv_out's drains at drive code 0 on both outputs, gates from 3.3 V levels through 1 kOhm as
 * from ls_up), per side the pir ladder (code r set by its gates) and the panel (Rp 1380 ohm to the
 * electrode, Cp 280 pF to ground; +33.6 pF of mismatch on electrode A through a 10 ohm switch); on VOP,
-* VON the magdet cell (holding: PK_RST, PK_SEL low through 1 kOhm from 0 V; its HA, HB hold capacitors
+* VON the magdet cell (holding: PK_RST, PK_SEL, CMP_CLK low through 1 kOhm from 0 V; its HA, HB hold capacitors
 * left to themselves, comp not instantiated); the channel's wire-load estimates. The input CM is set by
 * VDRV, a DC source through 50 ohm into drv_ota; each operating point is walked from 1.65 V to its level
 * by a DC sweep without a reset, as in stab_drv (at 1.65 V an operating point). Bias: the bias cell from
@@ -50,9 +50,10 @@ VIB VOP FB DC 0 AC 0.5 180
 IIA 0 FA DC 0 AC 0
 IIB 0 FB DC 0 AC 0
 * output loads: the magnitude detector (holding) and wire estimates as in the channel
-XMD VDD VSS VOP VON PK_RST PK_SEL HA HB IB_MD magdet
+XMD VDD VSS VOP VON PK_RST PK_SEL CMP_CLK HA HB IB_MD magdet
 RPKR PK_RST VSS 1k
 RPKS PK_SEL VSS 1k
+RPKC CMP_CLK VSS 1k
 XCWOP VOP VSS cparasitic c=40f
 XCWON VON VSS cparasitic c=40f
 * inputs: wire estimates (the driver's drains are on XA, XB above)

@@ -13,7 +13,7 @@ stab_cmfb: charge-amplifier output common-mode loop gain and phase margin
 * Loads as in stab_ca, every block by its next stage as in the channel: on XA, XB the ICMFB driver
 * (drv_ota senses their CM, drv_out's drains at drive code 0 on both outputs, gates from 3.3 V levels
 * through 1 kOhm as from ls_up), per side the pir ladder and the panel (Rp 1380 ohm, Cp 280 pF to ground,
-* +33.6 pF on electrode A through 10 ohm); on VOP, VON the magdet cell (holding: PK_RST, PK_SEL low
+* +33.6 pF on electrode A through 10 ohm); on VOP, VON the magdet cell (holding: PK_RST, PK_SEL, CMP_CLK low
 * through 1 kOhm from 0 V; HA, HB left to their hold capacitors, comp not instantiated); wire-load
 * estimates; the differential loop closed as in the channel (FA = VON, FB = VOP). The input CM is set by
 * VDRV, a DC source through 50 ohm into drv_ota; each operating point is walked from 1.65 V to its level
@@ -51,9 +51,10 @@ XCA VDD VSS XA XB VOP VON VCM IB_CA VON VOP CMO CMI ca
 VINJ CMO CMI DC 0 AC 1
 IINJ 0 CMI DC 0 AC 0
 * output loads: the magnitude detector (holding) and wire estimates as in the channel
-XMD VDD VSS VOP VON PK_RST PK_SEL HA HB IB_MD magdet
+XMD VDD VSS VOP VON PK_RST PK_SEL CMP_CLK HA HB IB_MD magdet
 RPKR PK_RST VSS 1k
 RPKS PK_SEL VSS 1k
+RPKC CMP_CLK VSS 1k
 XCWOP VOP VSS cparasitic c=40f
 XCWON VON VSS cparasitic c=40f
 * inputs: wire estimates (the driver's drains are on XA, XB above)

@@ -26,7 +26,7 @@ XPIRB VDD VSS XB PAD_B RB0 RB1 RB2 RB3 RBB0 RBB1 RBB2 RBB3 pir
 * charge amplifier; feedback far ends and the CMFB loop closed here (loop-break points for benches)
 XCA VDD VSS XA XB VOP VON VCM IB_CA VON VOP CMC CMC ca
 * magnitude detector and comparator
-XMD VDD VSS VOP VON PKRST PKSEL HA HB IB_MD magdet
+XMD VDD VSS VOP VON PKRST PKSEL CMPCLK HA HB IB_MD magdet
 XCMP VDD VSS HA HB CMPCLK CMPO comp
 XLSD VDD VDDL VSS CMPO LCMP LCMPB ls_dn
 * level shifters 1.2 V -> 3.3 V: 5 + 5 drive bits, 4 + 4 resistor bits, PK_RST, PK_SEL, CMP_CLK
