@@ -9,7 +9,9 @@
 *             wire, designed for up to 0.2 pF each.
 * Rows: main_cut, main_touch, offset through the comparator decision it carries.
 * Sized at ss_cold with vddl = 1.08 V: the input inverter's PMOS sees |VGS| = 1.08 V against Vth 0.72 V
-* (about 3 uA/um at L 0.45 um), so it is 4x the NMOS; 0.2 pF in about 10 ns at 1.2 MHz.
+* (about 3 uA/um at L 0.45 um), so it is 4x the NMOS. Into 0.2 pF (benches/ls_dn.sp, `signoff sim
+* signoff/kumselfcapcal.toml ls_dn --corner C`, schematic): delay from the input's edge at most 7.8 ns,
+* 10..90 % edges at most 9.1 ns (ss_cold; 5.5 and 4.5 ns at tt).
 * Input threshold about 0.5 V (an NMOS at VGS 0.6..0.7 V against the weak VDDL PMOS): a 3.3 V input
 * switches it with margin at every corner; no static current except leakage (IN sits at 0 or VDD).
 .subckt ls_dn VDD VDDL VSS IN OUT OUTB
