@@ -3,7 +3,7 @@
 * Ports
 *   VDD, VSS  3.3 V supply (3.135..3.465 V)
 *   HA, HB    inputs, magdet hold capacitors (3 pF each); held levels span 0.41..1.75 V (ss_cold),
-*             0.68..2.03 V (ff_hot); benches/magdet.sp decides its 2.8..6.7 mV held differences both ways at
+*             0.68..2.03 V (ff_hot); benches/magdet.sp decides its 2.9..6.8 mV held differences both ways at
 *             peaks 0.05..2.2 V, every corner (--at pk=...) (PMOS pair, well at VDD; 14..16 ns CLK to OUT
 *             at 5 mV at the corners, 16..18 ns over the mismatch samples, 24 ns at 2.2 V)
 *   CLK       input, 3.3 V clock from ls_up (CMP_CLK): high for one clock (0.83 us) per 35 us slot;
