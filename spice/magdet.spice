@@ -33,7 +33,7 @@
 * 0.47..0.52 near 0.1 V (gain, over +-10.5 mV; the follower ends in subthreshold: gain 1/n, and small peaks
 * are averaged), 0.67..0.69 near 0.5 V. At 150 kHz VO / (VOP - VON) is 0.786 at -12.5 deg (the networks'
 * 0.2 us, below): held levels at 1..2.2 V read 11..26 mV (1.0..1.4 %) lower than with the first cut's
-* 0.5 MOhm networks (same bench and corner).
+* 0.5 MOhm networks (its header table at tt, read in the earlier timing of this bench).
 * Repeatability between the two capacitors at drive phases 90 degrees apart (rep_mv): -0.66 mV at 0.1 V,
 * -1.6 mV at 0.5 V, -4.3 mV at 2.2 V (tt): the window holds exactly two drive periods, and the time from
 * the last peak to the strobe moves with the phase; eq_dh_mv follows it (+0.58, +1.5, +4.5 mV).
