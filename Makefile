@@ -3,6 +3,10 @@
 #   make calib      the main job: calibration of the whole channel at tt (heavy electrode A), codes,
 #                   offset before and after, and a PNG of the CA output envelope in build/plots/
 #   make check      the tests: pytest, then signoff run on every configuration in signoff/
+#   make calib-mismatch   longer record, not in CI: the whole-channel calibration at tt over 3 fixed-seed
+#                   mismatch samples (HEAVY = 1 or 2 picks the heavy electrode); results in the README
+#   make crossings  longer record, not in CI: each block's shortest bench at the crossings of process,
+#                   supply, temperature and passives (crossings/); results in doc/crossings.md
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
@@ -29,6 +33,13 @@ calib: all
 	$(SIGNOFF) sim signoff/kumselfcapcal.toml calib --corner tt --at heavy=1
 	$(PYTHON) -m kscc.plots calib $(CALIB_RUN)/calib.dat build/plots/calib_tt.png "calibration at tt, 12 % on electrode A (schematic)"
 
+HEAVY ?= 1
+calib-mismatch: all
+	$(SIGNOFF) sim signoff/kumselfcapcal.toml calib --corner tt --at heavy=$(HEAVY) --samples 3
+
+crossings: all
+	$(SIGNOFF) run crossings/kumselfcapcal_crossings.toml --only spec
+
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
@@ -38,4 +49,4 @@ check: all pytest
 clean:
 	rm -rf build
 
-.PHONY: all setup gmid rtl calib pytest check clean
+.PHONY: all setup gmid rtl calib calib-mismatch crossings pytest check clean

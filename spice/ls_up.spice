@@ -40,8 +40,8 @@ XMN2 Q  INB VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd
 * ---- cross-coupled pull-ups: weak on purpose, W 1 um / L 8 um: at |VGS| = VDD, VDS = VDD/2 they carry
 * 10.0 uA at ss_cold, 10.6 uA at tt, 10.8 uA at ff_hot and 13.9 uA with fast PMOS at -20 C, 3.465 V
 * (same runs; 1 um / 1 um carried 78..114 uA, as much as the pull-down), so the pull-downs win by 10:1;
-* they charge Q or QB (about 80 fF with the cap, the buffer and the other pull-up's gate) to VDD/2 in
-* about 13 ns at ss_cold
+* they charge Q or QB (the 38 fF cap, the output inverter's gate and the other pull-up's gate) in the
+* 28..30 ns of the slow-side delay above
 XMP1 QB Q  VDD VDD sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP2 Q  QB VDD VDD sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
