@@ -80,3 +80,54 @@ open switches with no DC path, and the level shifters and latches are bistable, 
 operating point depends on the solver's path. Fix: the power bench starts from zero with 5 us supply
 ramps (uic), as the calib bench does; the noise and CA benches set rshunt = 1 TOhm. All three ran in the
 CI run. A DC path on the holds in magdet itself would be the fix at the block; not done yet.
+
+## 2026-12-21, drv_ota: CM sense loaded the CA's virtual ground (design review R24)
+Symptom: ca_loop_gain 4.60 at ff_hot (CI run of the first cut), budget 6. Cause: the CM sense averaged XA and
+XB through 2 x 10 kOhm rppd, a 20 kOhm load across the CA's differential virtual ground beside the panel's
+3.9 kOhm, about 14 % of the feedback factor. Fix: each sense device of drv_ota's input pairs split in two
+halves gated by XA and XB (no resistor between them). Run: `signoff sim signoff/kumselfcapcal.toml stab_ca
+--corner ff_hot`: 5.64 (5.94 with the lighter detector below); stab_drv at tt: PM 54.4 deg, 33.3 dB.
+
+## 2026-12-21, magdet: the written hold crept after the strobe (design review R23)
+Symptom: the written hold rose 2.94 mV between its strobe and the slot end (2.47 / 3.49 mV at ss_cold /
+ff_hot), and a best held to its slot end read 2.74 mV above an equal trial at the trial's strobe (magdet
+bench in slot timing, differential peak 0.1 V, `signoff sim signoff/kumselfcapcal.toml magdet --corner tt`).
+Cause: the written hold stayed on the follower until PK_SEL toggled at the slot end, two clocks after the
+strobe; the follower ends in subthreshold and creeps. Fix: a latch in magdet, set by PK_RST and cleared by
+CMP_CLK, closes the written hold's switch only from the reset to the strobe. Run: the same bench: creep
+-0.08 mV, equal comparison 0.58 mV at tt (0.56..0.59 mV at the three corners).
+
+## 2026-12-21, magdet: 1 MOhm difference-amplifier networks unstable
+Symptom: 32 deg of phase margin in the difference amplifiers once their inputs were raised to 1 MOhm (scratch
+loop-gain runs, injection at the amplifier output). Cause: about 94 fF per end per MOhm of rppd put a 1.8 MHz
+pole in the feedback factor. Fix: 0.25 pF cmim across each feedback resistor. Run: the same scratch runs,
+87..91 deg at every corner.
+
+## 2026-12-21, magdet and comp: charge on the holds at the strobe
+Symptom: a -0.51..-0.55 mV step on the written hold when its switch opened, and +0.5..+1.1 mV on the holds at
+each strobe (droop 1.30 mV at ff_hot; scratch runs and the magdet bench). Cause: the half-size dummy took back
+too little channel charge; comp's tail node floated while CLK was low and dumped its charge through the pair.
+Fix: a 0.75 um dummy; the tail node reset to VSS with comp's other nodes. Run: magdet bench at the three
+corners: step -0.08 mV, droop -0.006..-0.019 mV.
+
+## 2026-12-21, ls_up: pull-ups as strong as the pull-down (design review R27)
+Symptom: 78..114 uA of pull-up against 112..137 uA of pull-down (scratch operating points at ss_cold and at
+slow NMOS / fast PMOS, -20 C, 3.465 V, vddl 1.08 V), where the comment claimed 10:1. Fix: 1 um / 8 um pull-ups,
+10..14 uA. Run: `signoff sim signoff/kumselfcapcal.toml ls_up --corner C` at the three corners: every edge
+flips, delay at most 30.5 ns into 2.6 pF (after the output-inverter change below), power-up state right.
+
+## 2026-12-21, calib bench: touch reference caught a switching spike (design review R16)
+Symptom: the two heavy runs at tt, identical up to the mismatch switch, read the touch reference 1.80 and
+1.66 mV (first-cut CI run), taken for numerical scatter. Cause: the sequencer closed window 2 on the same
+clock edge that switched the 33.6 pF mismatch on, and window 1 (and 4) on the edge that switched the touch;
+the post script's last 50 ns sample of a window caught the switching spike of the panel (a 1 V step for a
+few ns is several mV in a two-period phasor). Also the clock sine started at the logic bridge's threshold and
+chattered: the windows opened at 36 us, not 40 us. Fix: every switch one clock after the window it follows;
+the clock sine starts at 0 V. Run: `signoff sim signoff/kumselfcapcal.toml calib --corner tt --at heavy=1,2`:
+touch reference 1.817 mV in both runs (scatter 0.0 %), window 1 opens at 40.45 us.
+
+## 2026-12-21, calib post script: two-period windows read over one period (design review R25)
+Symptom: a two-period window resampled to 50 ns spans 266 samples, 13.30 us = 1.995 periods, and
+whole_periods() took floor(1.995) = 1 period. Cause: a window read off a sampled record can come out one
+sample short of its true span. Fix: the period count allows one sample. Run: `make pytest`
+(test_window_one_sample_short_still_counts_its_periods: 266 and 267 samples give 2 periods, 200 give 1).
