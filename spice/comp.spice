@@ -7,7 +7,7 @@
 *             peaks 0.05..2.2 V, every corner (--at pk=...) (PMOS pair, well at VDD; 14..16 ns CLK to OUT
 *             at 5 mV at the corners, 16..18 ns over the mismatch samples, 24 ns at 2.2 V)
 *   CLK       input, 3.3 V clock from ls_up (CMP_CLK): high for one clock (0.83 us) per 35 us slot;
-*             low = reset (XA, XB, OM, OP and the tail node T to VSS), rising edge = decision
+*             low = reset (XA, XB, OM, OP to VSS; the tail node T floats), rising edge = decision
 *   OUT       output, 3.3 V levels, to ls_dn (about 10 fF); changes only after a CLK rising edge
 * Rows: main_cut, main_touch, offset through the calibration decisions; own bench benches/magdet.sp.
 * Offset: input pair 48 um x 1.5 um (72 um^2): sigma(dVT) = 4.5 mV/sqrt(72) = 0.53 mV a device, 0.75 mV
@@ -15,8 +15,7 @@
 * builds while XA, XB charge to |VTP|; a weak tail (1 um / 2 um, tens of uA) keeps the pair near gm/ID 15
 * for that gain (with an 8 um / 0.45 um tail, 20 fixed-seed samples gave sigma 2.9 mV). Trip point of
 * HB - HA ramped 0.1 mV a strobe, HA, HB on 3 pF behind 100 kOhm, mos_tt_mismatch seeds 1..20 (scratch
-* runs): sigma 1.20 mV at CM 0.6 V (1.04 mV with T left floating, the same seeds), 1.16 mV over seeds
-* 1..10 at CM 1.5 V; largest 2.85 mV: 3 sigma 3.6 mV (<= 5 mV). benches/magdet.sp decides a 5 mV held
+* runs): sigma 1.04 mV at CM 0.6 V: 3 sigma 3.1 mV (<= 5 mV). benches/magdet.sp decides a 5 mV held
 * difference both ways in each of its 10 fixed-seed samples (row hold_compare_mismatch).
 * Dynamic only: no static current (the tail is off while CLK is low).
 .subckt comp VDD VSS HA HB CLK OUT
@@ -37,17 +36,16 @@ XMLA OM  OP  XA  VDD sg13_hv_pmos w=8u l=1.5u ng=2 as=2.72p ad=1.52p ps=17.36u p
 XMLB OP  OM  XB  VDD sg13_hv_pmos w=8u l=1.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XMNA OM  OP  VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNB OP  OM  VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* ---- reset to VSS while CLK is low: 1 um / 0.45 um NMOS on XA, XB, OM, OP and the tail node T. With T
-* reset too, every node of the pair returns to the same voltages after each strobe, so the gate charge
-* that a strobe takes from HA and HB comes back whole, and a hold that is reset or written moves the other
-* no more through a floating T and the pair's gate capacitance (with T floating: +0.5..+1.1 mV left on
-* each hold after a strobe, and the held hold following the written one by up to 1 mV; with T reset
-* under 0.1 mV, scratch runs of benches/magdet.sp at tt and ff_hot)
+* ---- reset to VSS while CLK is low: 1 um / 0.45 um NMOS on XA, XB, OM, OP. The tail node T is left to
+* float: a sixth reset device on T returned the pair's gate charge to the holds whole after each strobe
+* (under 0.1 mV left on a hold against 0.5..1.1 mV with T floating, scratch runs of benches/magdet.sp),
+* but a whole-channel calibration run with it stopped at the comparator's reset edge with "timestep too
+* small" (calib at tt, heavy = 2, 1.03 ms), where the first cut's comparator had run every calibration;
+* the hold rows are met with T floating (benches/magdet.sp at the three corners and over 10 samples)
 XRXA XA  CLKB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XRXB XB  CLKB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XROM OM  CLKB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XROP OP  CLKB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XRT  T   CLKB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---- SR latch of two NOR gates: S = OP (HA > HB), R = OM; both low in reset, so the latch holds.
 * Q = NOR(R, QB), QB = NOR(S, Q). NOR: two series PMOS 4 um, two parallel NMOS 1 um (L 0.45 um).

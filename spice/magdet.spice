@@ -9,7 +9,8 @@
 * slot end happens with both open, and the best and the trial get the same window (clocks 23..40). With
 * the written switch held to the slot end instead, the written level crept up 2.9 mV after the strobe
 * and the held best read 2.7 mV above an equal trial at pk 0.1 V, tt (3.5 and 3.2 mV at ff_hot); now
-* -0.08..-0.09 mV and +0.56..+0.59 mV at tt, ss_cold, ff_hot (benches/magdet.sp, creep_mv and eq_dh_mv).
+* +0.49..+1.02 mV and +0.75..+0.97 mV at tt, ss_cold, ff_hot (benches/magdet.sp, creep_mv and eq_dh_mv;
+* what is left is the charge that comp's strobe leaves on both holds alike, below).
 * Ports
 *   VDD, VSS  3.3 V supply (3.135..3.465 V)
 *   VOP, VON  inputs, charge amplifier outputs, about 1.65 V each, differential 150 kHz up to 2.2 V peak;
@@ -36,7 +37,8 @@
 * 0.5 MOhm networks (its header table at tt, read in the earlier timing of this bench).
 * Repeatability between the two capacitors at drive phases 90 degrees apart (rep_mv): -0.66 mV at 0.1 V,
 * -1.6 mV at 0.5 V, -4.3 mV at 2.2 V (tt): the window holds exactly two drive periods, and the time from
-* the last peak to the strobe moves with the phase; eq_dh_mv follows it (+0.58, +1.5, +4.5 mV).
+* the last peak to the strobe moves with the phase; eq_dh_mv follows it (+0.58, +1.5, +4.5 mV, read with a
+* reset device on comp's tail node, since removed; +0.75 mV at 0.1 V without it).
 * Rows: main_cut, main_touch, offset (through the calibration decisions); own bench benches/magdet.sp
 * (hold_creep, hold_equal, hold_droop, hold_cm, hold_compare, hold_compare_mismatch).
 * Sized at tt from build/gmid (pmos_tt, nmos_tt): mirrors gm/ID 8, input pairs gm/ID 15; static current
@@ -173,8 +175,9 @@ XGBN3 GB  ENB     VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.
 XGBN4 GB  GA      VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---- hold capacitors, matched: 45 um x 45 um cmim, 3.0 pF each (comp's 72 um^2 input gates lift both
-* alike during a strobe and give the charge back when comp resets: under 0.1 mV left, droop_mv; the
-* switch's step at the strobe, step_mv, -0.08 mV against the held capacitor)
+* alike during a strobe and give most of the charge back when comp resets; with comp's tail node
+* floating in reset, 0.5..1.1 mV stays on each hold a strobe: droop_mv +0.57..+1.30 mV over two slots at
+* the three corners; the switch's step at the strobe, step_mv, -0.08 mV against the held capacitor)
 XCHA HA VSS cap_cmim w=45e-6 l=45e-6
 XCHB HB VSS cap_cmim w=45e-6 l=45e-6
 

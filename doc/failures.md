@@ -131,3 +131,13 @@ Symptom: a two-period window resampled to 50 ns spans 266 samples, 13.30 us = 1.
 whole_periods() took floor(1.995) = 1 period. Cause: a window read off a sampled record can come out one
 sample short of its true span. Fix: the period count allows one sample. Run: `make pytest`
 (test_window_one_sample_short_still_counts_its_periods: 266 and 267 samples give 2 periods, 200 give 1).
+
+## 2026-12-21, comp: a reset device on the tail node stopped a calibration run
+Symptom: `signoff sim signoff/kumselfcapcal.toml calib --corner tt --at heavy=1,2` stopped the heavy = 2 run
+at 1.03 ms with "timestep too small", at the falling edge of CMP_CLK (comp's reset), after about 26 strobes;
+the heavy = 1 run finished. Cause: not isolated; the one new element at that edge was a reset NMOS on
+comp's tail node T, added so that a strobe leaves no charge on the holds (T pulled from near VDD to VSS
+while the pair's gates sit at 0.7 V on 3 pF). Fix: the tail node floats in reset again, as in the first
+cut's comparator, which had run every calibration; the hold rows stay met (magdet bench at the three
+corners: droop +0.57..+1.30 mV, creep +0.49..+1.02 mV, equal comparison +0.75..+0.97 mV, all within 2 mV).
+Run: the calibration runs of this round (README).
