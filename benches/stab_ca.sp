@@ -16,6 +16,14 @@ stab_ca: charge-amplifier differential loop gain and phase margin with the panel
 * VDRV, a DC source through 50 ohm into drv_ota; each operating point is walked from 1.65 V to its level
 * by a DC sweep without a reset, as in stab_drv (at 1.65 V an operating point). Bias: the bias cell from
 * a 10 uA IREF with 10 MOhm across it; IB_DRV to drv_ota, IB_CA to ca, IB_MD to magdet.
+* The ca is instantiated as its two parts (ca_amp, ca_servo), as inside ca, so that the DC servo's
+* integrator node SV can be frozen for AC by a 1 uF bench capacitor (open at DC: the operating point
+* is the channel's). The servo is a second feedback path from VOP, VON to XA, XB; left live, a break at
+* FA/FB alone reads the main loop's return ratio with the servo's loop closed around the open amplifier,
+* (1 + T_FA) = (1 + T_all)/(1 + T_servo, FA open), and T_servo with the amplifier open sits near -180 deg
+* at 150 kHz: lg150 read 6.00 live against 5.62 frozen (ff_hot, input CM 0.45 V, r = 0; scratch runs).
+* Frozen, T_FA is the main loop's own, within the servo's share of the feedback at 150 kHz (about 1 %,
+* benches/stab_servo.sp); the servo's loop is shown stable in that bench.
 * A measure that fails leaves pm_deg = -819 (its start value), which fails the row.
 * Measures write to /dev/null so that only the echo lines print figures; the case lines echo the
 * crossover and the input CM reached ((XA + XB)/2 at the walk's last point) as text.
@@ -44,7 +52,10 @@ RSLO SLO VSS 1k
 XCWPG PG VSS cparasitic c=80f
 XCWNG NG VSS cparasitic c=80f
 * device under test; the CM loop closed (CMO = CMI), the differential loop broken at FA/FB
-XCA VDD VSS XA XB VOP VON VCM IB_CA FA FB CMC CMC ca
+XAMP VDD VSS XA XB VOP VON VCM IB_CA FA FB CMC CMC NC PC ca_amp
+* the ca's DC servo, as inside ca; its integrator node SV frozen for AC by 1 uF (open at DC)
+XSRV VDD VSS XA XB VOP VON IB_CA NC PC SV SV ca_servo
+CFRZ SV VSS 1u
 VIA VON FA DC 0 AC 0.5
 VIB VOP FB DC 0 AC 0.5 180
 IIA 0 FA DC 0 AC 0
@@ -139,6 +150,16 @@ foreach code 0 15
     meas ac phc find tph at=fc > /dev/null
     meas ac lg150 find tmag at=150k > /dev/null
     let pm = 180 + phc
+    * cph unwraps from the sweep's first point, which the DC servo's low-frequency pole and zero can put a
+    * turn away: the margin is read modulo 360 degrees, in (-180, 180] (a failed measure stays at -819)
+    if phc gt -998
+      while pm gt 180
+        let pm = pm - 360
+      end
+      while pm le -180
+        let pm = pm + 360
+      end
+    end
     echo "pm_deg = $&pm"
     echo "lg150 = $&lg150"
     echo "case: code $code, VDRV $cm V, input CM $xcmv V, crossover $&fc Hz"

@@ -142,6 +142,16 @@ foreach code 0 15
     meas ac phc find tph at=fc > /dev/null
     meas ac cmlg150 find tmag at=150k > /dev/null
     let pm = 180 + phc
+    * cph unwraps from the sweep's first point, which the DC servo's low-frequency pole and zero can put a
+    * turn away: the margin is read modulo 360 degrees, in (-180, 180] (a failed measure stays at -819)
+    if phc gt -998
+      while pm gt 180
+        let pm = pm - 360
+      end
+      while pm le -180
+        let pm = pm + 360
+      end
+    end
     echo "pm_deg = $&pm"
     echo "cmlg150 = $&cmlg150"
     echo "case: code $code, VDRV $cm V, input CM $xcmv V, crossover $&fc Hz"

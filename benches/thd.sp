@@ -1,6 +1,6 @@
 thd: ICMFB driver distortion at 2.4 Vpp into full load at full code
 * What it measures: the waveforms of both driver outputs XA, XB and of the charge amplifier outputs
-*   VOP, VON over the last 8 whole drive periods, after 8 periods of settling. The post script
+*   VOP, VON over the last 8 whole drive periods, after 24 periods of settling from power-up. The post script
 *   (python3 -m kscc.post thd) reads thd.dat and prints thd_dbc for XA and XB (harmonics 2..9 over whole
 *   periods; locked rows driver_thd, max -36 dBc at every corner, driver_thd_stretch -46 dBc, and
 *   driver_thd_mismatch over 5 fixed-seed samples) and the CA differential peak as a guard (R1: <= 1 V).
@@ -9,13 +9,20 @@ thd: ICMFB driver distortion at 2.4 Vpp into full load at full code
 *   280 pF x 111/80 = 388.5 pF behind 995 ohm; output B at s_b = 0 into 280 pF behind 1380 ohm; both
 *   ladders (pir) at code 0; ca as the load with its feedback tied as in the channel (FA = VON, FB = VOP,
 *   CMO = CMI); bias from a 10 uA IREF with 10 MOhm in parallel feeds drv_ota's and ca's IB.
-* Drive: VDRV = 1.65 V + 1.2 V sin(2 pi 150 kHz t) through 50 ohm, from t = 0 (the operating point at
-*   1.65 V). 16 periods (106.667 us); the data kept start at 8 periods (53.333 us), linearized at 20 ns,
-*   so thd.dat holds exactly the last 8 whole periods (2667 points a column pair).
+* Drive: VDRV = 1.65 V + 1.2 V sin(2 pi 150 kHz t) through 50 ohm, from t = 0. Start: from zero with the
+*   supply ramped up in 5 us (uic), as the calib and power benches start (review finding R29): started
+*   from an operating point instead, the nominal run at tt fell to ngspice's transient fallback (a 10 us
+*   transient of its own) once the ca's bias rose by 15 %. 32 periods (213.333 us); the data kept start
+*   at 24 periods (160 us), linearized at 20 ns, so thd.dat holds exactly the last 8 whole periods
+*   (2667 points a column pair). The run is that long for the ca's DC servo: it takes the driver's
+*   differential DC (up to 4 uA over mismatch, 1.6 V at the CA output without it) from power-up with a
+*   time constant of 20..27 us at the corners (benches/stab_servo.sp: 1.6 V to 20 mV in 75..103 us), and
+*   the 2.4 Vpp drive moves the class-AB units' DC (it rectifies), which the servo takes only in the
+*   transient; 160 us are 6 of its time constants.
 * Corner parameters: {vdd} (supply, through 1 ohm).
 
 * supply and reference
-VSUP vsup 0 {vdd}
+VSUP vsup 0 PWL(0 0 5u {vdd})
 RSUP vsup VDD 1
 IREF VDD iref 10u
 RREF VDD iref 10Meg
@@ -48,7 +55,7 @@ XCA VDD 0 XA XB VOP VON VCM ibca VON VOP CMO CMO ca
 set num_threads=1
 option reltol=1e-4 method=gear
 save XA XB VOP VON
-tran 20n 106.6667u 53.33333u 20n
+tran 20n 213.3333u 160u 20n uic
 linearize XA XB VOP VON
 wrdata thd.dat v(XA) v(XB) v(VOP) v(VON)
 echo "thd: wrote the last 8 drive periods to thd.dat"
