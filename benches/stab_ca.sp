@@ -13,8 +13,10 @@ stab_ca: charge-amplifier differential loop gain and phase margin with the panel
 * electrode, Cp 280 pF to ground; +33.6 pF of mismatch on electrode A through a 10 ohm switch); on VOP,
 * VON the magdet cell (holding: PK_RST, PK_SEL low through 1 kOhm from 0 V; its HA, HB hold capacitors
 * left to themselves, comp not instantiated); the channel's wire-load estimates. The input CM is set by
-* VDRV, a DC source through 50 ohm into drv_ota; each operating point is walked from 1.65 V to its level
-* by a DC sweep without a reset, as in stab_drv (at 1.65 V an operating point). Bias: the bias cell from
+* VDRV, a DC source through 50 ohm into drv_ota; a DC sweep walks it from 1.65 V to each level (at 1.65 V
+* an operating point) and reads the input CM reached, but each AC run solves its own operating point from
+* scratch (ngspice starts every AC analysis from its initial junction guess); here all of them converged
+* without the transient fallback at every corner (signoff sim, tt, ss_cold, ff_hot). Bias: the bias cell from
 * a 10 uA IREF with 10 MOhm across it; IB_DRV to drv_ota, IB_CA to ca, IB_MD to magdet.
 * The ca is instantiated as its two parts (ca_amp, ca_servo), as inside ca, so that the DC servo's
 * integrator node SV can be frozen for AC by a 1 uF bench capacitor (open at DC: the operating point

@@ -16,8 +16,10 @@ stab_cmfb: charge-amplifier output common-mode loop gain and phase margin
 * +33.6 pF on electrode A through 10 ohm); on VOP, VON the magdet cell (holding: PK_RST, PK_SEL low
 * through 1 kOhm from 0 V; HA, HB left to their hold capacitors, comp not instantiated); wire-load
 * estimates; the differential loop closed as in the channel (FA = VON, FB = VOP). The input CM is set by
-* VDRV, a DC source through 50 ohm into drv_ota; each operating point is walked from 1.65 V to its level
-* by a DC sweep without a reset, as in stab_drv (at 1.65 V an operating point). Bias: the bias cell from
+* VDRV, a DC source through 50 ohm into drv_ota; a DC sweep walks it from 1.65 V to each level (at 1.65 V
+* an operating point) and reads the input CM reached, but each AC run solves its own operating point from
+* scratch (ngspice starts every AC analysis from its initial junction guess); here all of them converged
+* without the transient fallback at every corner (signoff sim, tt, ss_cold, ff_hot). Bias: the bias cell from
 * a 10 uA IREF with 10 MOhm across it; IB_DRV to drv_ota, IB_CA to ca, IB_MD to magdet.
 * A measure that fails leaves pm_deg = -819 (its start value), which fails the row.
 * Measures write to /dev/null so that only the echo lines print figures; the case lines echo the
