@@ -167,7 +167,8 @@ XCL2  VON VSS cap_cmim w=20e-6 l=20e-6
 *   transimpedance at 150 kHz, settled from 1.6 V of DC to 20 mV 75..103 us after power-up (88 us at tt);
 *   input CM 0.45, 1.65, 2.85 V, tt, ss_cold, ff_hot (signoff sim signoff/kumselfcapcal.toml stab_servo,
 *   schematic). CA output DC at calibrated codes 11..16 mV over the corners, 4..28 mV over 5 mismatch
-*   samples at tt (bench ca_dc).
+*   samples at tt (bench ca_dc); the thd bench's CA differential peak 0.53..0.71 V over its 5 samples, where
+*   the first cut read 0.84..1.59 V, mostly this DC (signoff sim signoff/kumselfcapcal.toml thd, schematic).
 * Ports: VOP, VON (sensed, gate load under 0.4 pF each, no resistive load); XA, XB (outputs, NMOS sinks and
 * PMOS sources only, drains on XA, XB: they ride 0.45..2.85 V at 150 kHz and stay saturated to VSD 0.285 V
 * (PMOS at ss_cold, 2.85 V) and VDS 0.45 V (NMOS)); IB (the ca's PMOS bias gate, MPB0's); NC (the ca's
