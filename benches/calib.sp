@@ -26,7 +26,8 @@ calib: the whole channel on transistors, calibrating with the logic in d_cosim
 * stopped the ss_cold start-up at 13 us and an ff_hot run at 1.06 ms with "timestep too small" (scratch
 * runs and a CI run of this deck); reltol 2e-4, or a 200 ns step limit with xtrtol 15, stopped at tt.
 * Power-up: the run starts from zero (uic) and both supplies ramp up in 5 us, so every latch takes its
-* designed power-up state; the first measurement window opens at 40 us.
+* designed power-up state; the first measurement window opens at 133 us (20 drive periods), after the
+* CA's DC servo has settled (75..103 us from power-up with 1.6 V of driver DC, benches/stab_servo.sp).
 * The logic image: `make rtl` builds build/rtl/calib_top.vvp; the run links it into its folder.
 .include ../spice/channel.spice
 .param heavy=1

@@ -14,6 +14,10 @@
 `timescale 1ns / 1ps
 module calib_seq #(
     parameter int P       = 8,      // clocks a drive period
+    parameter int S       = 20,     // drive periods from the start to window 1 (133 us): the CA's DC
+                                    // servo settles from power-up in 75..103 us over the corners with
+                                    // 1.6 V of driver DC (benches/stab_servo.sp), so the touch reference
+                                    // and everything after it see a settled channel, mismatch or not
     parameter int TIMEOUT = 10800   // 9 ms
 ) (
     input  logic       clk,
@@ -36,16 +40,16 @@ module calib_seq #(
     n <= n + 1;
     if (done) seen_done <= 1'b1;
     if (seen_done) d <= d + 1;
-    // before calibration: start-up 6 periods, window 1, touch, window 2, mismatch, window 3 (a switch one
-    // clock after the window it follows)
-    win      <= (n >= 6*P  && n < 8*P)  ? 3'd1 :
-                (n >= 11*P && n < 13*P) ? 3'd2 :
-                (n >= 16*P && n < 18*P) ? 3'd3 :
+    // before calibration: start-up S periods, window 1, touch, window 2, mismatch, window 3 (a switch one
+    // clock after the window it follows), then reset released
+    win      <= (n >= S*P      && n < (S+2)*P)  ? 3'd1 :
+                (n >= (S+5)*P  && n < (S+7)*P)  ? 3'd2 :
+                (n >= (S+10)*P && n < (S+12)*P) ? 3'd3 :
                 (seen_done && d >= 3*P  && d < 5*P)  ? 3'd4 :
                 (seen_done && d >= 8*P  && d < 10*P) ? 3'd5 : 3'd0;
-    touch_on <= (n >= 8*P + 1 && n < 13*P + 1) || (seen_done && d >= 5*P + 1);
-    mis_on   <= (n >= 13*P + 1);
-    rst_n    <= (n >= 18*P);
+    touch_on <= (n >= (S+2)*P + 1 && n < (S+7)*P + 1) || (seen_done && d >= 5*P + 1);
+    mis_on   <= (n >= (S+7)*P + 1);
+    rst_n    <= (n >= (S+12)*P);
     fin      <= (seen_done && d >= 10*P) || (n >= TIMEOUT);
   end
 endmodule
