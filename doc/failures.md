@@ -141,3 +141,42 @@ while the pair's gates sit at 0.7 V on 3 pF). Fix: the tail node floats in reset
 cut's comparator, which had run every calibration; the hold rows stay met (magdet bench at the three
 corners: droop +0.57..+1.30 mV, creep +0.49..+1.02 mV, equal comparison +0.75..+0.97 mV, all within 2 mV).
 Run: the calibration runs of this round (README).
+
+## 2026-12-21, ca: the driver's differential DC had no path but RFB (design review R10, R19)
+Symptom: thd_ca_guard_mismatch 0.84..1.59 V over 5 samples at tt against a 1 V guard (first-cut CI run): 1..4 uA
+of DC between the driver outputs (PMOS and NMOS halves of the weak-inversion units mismatch) flowed through
+RFB = 200 kOhm. Cause: nothing held XA - XB at DC but RFB. Fix: a differential DC servo in ca (gates on VOP,
+VON; an integrator on 12 pF; long-L current sources on XA, XB, +-9.9 uA), crossing 6..8 kHz. Run: `signoff sim
+signoff/kumselfcapcal.toml thd --samples 5`: 0.53..0.71 V; ca_dc 11..16 mV at the corners, 3.6..28 mV over 5
+samples; stab_servo: 80..81 deg, DC loop gain 287..341, 0.8..1.5 % of the CA's transimpedance at 150 kHz.
+
+## 2026-12-21, ca: the servo's first sense stage could freeze with the outputs at a rail
+Symptom: a DC sweep at tt with the servo driven past its range (VDRV 0.45 V, 12 uA of bench load) gave
+VOP - VON = 3.2 V with the servo pulling the wrong way, and a transient from that point drifted off: a
+fallback solution, not a state of the circuit. Cause (by analysis): the sense pair was loaded by diodes at
+VDD - 1.05 V and switched off with VOP above about 2.9 V, so the loop could stick with the outputs railed.
+Fix: the sense pair folded into PMOS cascodes on PC. Run: stab_servo's range and settling rows at the three
+corners (9.90..9.92 uA; settled in 75..103 us from power-up).
+
+## 2026-12-21, stab_ca: loop gain read high with the servo live, phase read a turn off
+Symptom: lg150 6.00 with the servo live against 5.62 with it frozen (ff_hot, input CM 0.45 V, r = 0), and
+pm_deg read 459 deg. Cause: broken at FA/FB alone, the servo's loop stays closed around the open amplifier;
+the phase unwrap starts at 10 kHz, where the servo turns the phase by a full turn. Fix: the bench freezes the
+servo's integrator for AC with 1 uF; margins read modulo 360 deg. Run: `signoff sim ... stab_ca` at the three
+corners.
+
+## 2026-12-21, ca: loop gain at 150 kHz short at ff_hot (design review R11)
+Symptom: lg150 5.62 at ff_hot against the budget of 6, with the driver's CM-sense resistors gone (input CM
+0.45 V, where the P pair alone conducts and hot PMOS gm/ID tops out at 21). Tried (scratch stab_ca runs at
+ff_hot): output load capacitors removed 5.74; CMFB sense 2 MOhm 5.72; bias +12 % 6.15. Fix: the CA's bias
++15 % (tail 216 uA): 6.29, and 6.62 with the detector's 1 MOhm inputs (`signoff sim ... stab_ca --corner
+ff_hot`). Cost: power 3.21 -> 3.77 mW at tt (row 6 mW); the CA with its servo draws about 2.3 mW, over the
+architecture's 2 mW for the CA.
+
+## 2026-12-21, ca_cm and thd: operating points only by the transient fallback (design review R29)
+Symptom: 4 of 25 AC operating points of ca_cm fell back to the transient one at tt (taken at the sine
+source's 1.65 V instead of the level), and the thd start after the bias change. Cause: each AC run solves
+its operating point from scratch with the driver and the CA together; no iteration limit, nodeset, rshunt,
+gmin or reltol change cleared it. Fix: both benches start from zero with ramped supplies (uic); ca_cm takes
+gm from two transient runs with 250 kHz tones (within 1.6 % of the old 1 kHz AC figure at tt). Run: ca_cm and
+thd at the three corners, no fallback note in their logs.
