@@ -9,8 +9,12 @@
 // sample of the window (50 ns grid) could catch the switching spike of the panel (33.6 pF or 40 fF
 // switched onto an electrode at up to 2.85 V), which read about 8 % into the touch reference (design
 // review R16). Each window follows its switch by 2 7/8 periods of settling (4.8 time constants of the CA's
-// RFB CFB). fin rises at the end, or after TIMEOUT clocks if done never rises (the post script then finds
-// windows 4 and 5 missing).
+// RFB CFB). After done, window 4 waits 16 periods (107 us): the final codes move the driver's differential
+// DC, and the CA's DC servo settles from that with a time constant of about 25 us; at 3 periods the
+// baseline still moved 0.1 mV a period and read the touch 10 % low at ss_cold (calib run at ss_cold,
+// heavy = 1: touch ratio 0.77). fin rises one clock after window 5 closes, so the record holds the whole
+// window (on the closing clock, the run stopped 86 ns short of its two periods), or after TIMEOUT clocks
+// if done never rises (the post script then finds windows 4 and 5 missing).
 `timescale 1ns / 1ps
 module calib_seq #(
     parameter int P       = 8,      // clocks a drive period
@@ -18,6 +22,8 @@ module calib_seq #(
                                     // servo settles from power-up in 75..103 us over the corners with
                                     // 1.6 V of driver DC (benches/stab_servo.sp), so the touch reference
                                     // and everything after it see a settled channel, mismatch or not
+    parameter int A       = 16,     // drive periods from done to window 4 (107 us, about 4 time
+                                    // constants of the DC servo's settling after the final codes)
     parameter int TIMEOUT = 10800   // 9 ms
 ) (
     input  logic       clk,
@@ -45,11 +51,11 @@ module calib_seq #(
     win      <= (n >= S*P      && n < (S+2)*P)  ? 3'd1 :
                 (n >= (S+5)*P  && n < (S+7)*P)  ? 3'd2 :
                 (n >= (S+10)*P && n < (S+12)*P) ? 3'd3 :
-                (seen_done && d >= 3*P  && d < 5*P)  ? 3'd4 :
-                (seen_done && d >= 8*P  && d < 10*P) ? 3'd5 : 3'd0;
-    touch_on <= (n >= (S+2)*P + 1 && n < (S+7)*P + 1) || (seen_done && d >= 5*P + 1);
+                (seen_done && d >= A*P     && d < (A+2)*P) ? 3'd4 :
+                (seen_done && d >= (A+5)*P && d < (A+7)*P) ? 3'd5 : 3'd0;
+    touch_on <= (n >= (S+2)*P + 1 && n < (S+7)*P + 1) || (seen_done && d >= (A+2)*P + 1);
     mis_on   <= (n >= (S+7)*P + 1);
     rst_n    <= (n >= (S+12)*P);
-    fin      <= (seen_done && d >= 10*P) || (n >= TIMEOUT);
+    fin      <= (seen_done && d >= (A+7)*P + 1) || (n >= TIMEOUT);
   end
 endmodule

@@ -1,0 +1,185 @@
+Design review
+=============
+
+Each finding of the reviews of kumselfcapcal, with its failing case, its severity, the fix (or the reason
+for none) and the test or run that covers it. The reviews: one of the plan before any circuit (R1..R9,
+three independent readings by hand arithmetic and behavioural copies, no circuit simulation); a second
+reading of the plan (three cases); a review of the first cut's netlists, benches, waveforms and CI log
+(R10..R17); a review of the plan for the drawn stage, the model and the logic (R18..R22); and a second
+reading of the first cut's netlists (R23..R29).
+
+All figures are schematic simulations (ngspice 45, the kit's models, junction areas and estimated wire
+loads), none from an extracted layout or the model. "CI run" is ``signoff run signoff/kumselfcapcal.toml``
+as ``.ci/run`` calls it (``make check``), at the corners the row names; "sim" is
+``signoff sim signoff/kumselfcapcal.toml BENCH --corner CORNER``. Severity: serious (a row or the
+function fails, or the plan can't be met), moderate (a figure is wrong or a margin is gone), minor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - R1
+     - THD bench overloads the charge amplifier: at s = 31 with the 12 % panel the CA must absorb about 36 uA a side (3.7..4.1 V differential against 2.2 V of range), so the bench measures CA clipping
+     - serious
+     - Full load at full code is the panel that code 31 balances (388.5 pF behind 995 ohm on A; 280 pF / 1380 ohm on B at code 0)
+     - thd: own rows thd_ca_guard (CA differential peak 0.66..0.69 V at the corners) and thd_ca_guard_mismatch (0.53..0.71 V over 5 samples), guard 1 V; driver_thd -56.6..-53.6 dBc; CI run
+   * - R2
+     - Mismatch placed at the pad, in front of Rp, reverses the phase: calib ends at (9, 0) with 10.4 dB
+     - serious
+     - The 12 % and the 40 fF touch sit at the electrode node behind Rp, through bench switches of 5 ohm
+     - calib deck (read); main_cut at heavy = 1 and 2 ({{cut}}); CI run
+   * - R3
+     - The feedback networks draw 23 uA peak of CM current that the driver splits in its unit ratio: a model on the paper's equation 1 is 15..18 % off
+     - serious
+     - Driver budget 334 uA a side; CA output branches >= 60 uA; CMFB holds the output CM ripple <= 20 mV; the model's driver splits all its current
+     - ca_cm: own row ca_cm_ripple (7.8..8.7 mV); model_agree comes with the model (pending)
+   * - R4
+     - A touch taken as a difference of amplitudes reads -0.89 of the reference at codes (9, 9)
+     - serious
+     - Touch = |phasor with touch - phasor without|, whole-period I/Q against VDRV, both in one run
+     - pytest test_touch_is_phasor_difference (touch at 90 and 180 deg to a residual 40 times larger); `make pytest`
+   * - R5
+     - CA loop gain of 20 at 150 kHz costs 5.6..6.4 mW in all; the panel's Rp zero lifts beta near the folding poles
+     - moderate
+     - gm >= 1.5 mS a side at every input CM (steered complementary tails, loop gain about 6), output load capacitors keep the crossover below a third of the folding pole
+     - stab_ca at r = 0 and 15, input CM 0.45/1.65/2.85 V (PM 96.8..104.0 deg); own rows ca_gm (2.04..2.48 mS) and ca_loop_gain (6.62..9.38; 6.62 at ff_hot); power 3.77 mW at tt; CI run. The CA with its DC servo draws about 2.3 mW, over the 2 mW the architecture gives it (power row met)
+   * - R6
+     - Ladder switch capacitance moves with the code (about 3 pF a bit-0 toggle, one drive LSB) and couples s and r
+     - moderate
+     - Each bypass TG has a same-size dummy on the complement; alpha 0.35..0.5
+     - ladder: own row ladder_switch_cap (0 pF); planted fault pir_dummy_phase (a dummy on its bypass's own phase: 0.56 pF at tt, caught); CI run
+   * - R7
+     - Hold droop over long holds at ff_hot (wrong channel picked), and 18..20 mV of CM ripple in a max() detector
+     - serious
+     - Sweeps stop at the first rise (best held <= 2 slots); droop <= 2 mV at ff_hot with strobes; a differential rectifier
+     - magdet bench in slot timing: own rows hold_droop (+0.57..+1.30 mV), hold_cm (+0.05..+0.12 mV); offset and main_touch at every corner; CI run
+   * - R8
+     - Six whole-channel calibrations may not fit CI (6..60 min a run)
+     - serious
+     - Early-stopping sweeps; the calib run measured and its minutes set; times recorded
+     - README (times of this round); still over the plan: signoff/pending ci_time
+   * - R9
+     - Single-code sweeps stop one diagonal step short of the best lattice point (26 dB stretch unreachable)
+     - moderate
+     - Each iteration ends by probing (s+1, r+1) and (s-1, r-1)
+     - rtl/kscc_cal.sv (read); the calib runs take diagonal probes (doc/calib_tt.png); the logic bench's diagonal case comes with the logic's bench (pending logic_testbench)
+   * - 2nd-1
+     - The CA's CMFB budget left out the tail current that moves between its pairs: fixed folding sources would swing each output's CM current by about +-90 uA
+     - serious
+     - Each pair's tail current mirrored into the other rail's folding sources (cascode branches constant over the input swing)
+     - ca_cm: ca_cm_ripple (7.8..8.7 mV) and ca_gm (2.04..2.48 mS) with the real driver swinging XA, XB 2.4 Vpp; CI run
+   * - 2nd-2
+     - The driver's first stage had no input pair that works over its 0.45..2.85 V swing
+     - serious
+     - Complementary NMOS and PMOS pairs with the tail steered between them
+     - stab_drv: own row driver_loop_gain (32.7..34.7 dB) at VDRV 0.45, 1.65, 2.85 V, codes 0 and 31; driver_thd (-56.6..-53.6 dBc); CI run
+   * - 2nd-3
+     - The ladder bench's three CM points could miss where the bypass resistance peaks
+     - moderate
+     - The ladder bench sweeps 0.45..2.85 V in 0.1 V steps
+     - ladder: ladder_step (17.6..23.3 ohm), ladder_monotonic, ladder_step_mismatch (20 samples); CI run
+   * - R10
+     - The driver's differential DC (1..4 uA a side over 5 samples at full code) flows only through RFB: 0.84..1.59 V of DC at the CA output, and the peak detector reads DC plus amplitude
+     - serious
+     - A differential DC servo in ca: gates on VOP, VON, an integrator on 12 pF, long-L current sources into XA, XB (+-9.9 uA); crossing 6..8 kHz, 0.8..1.5 % of the transimpedance at 150 kHz
+     - thd_ca_guard_mismatch (0.53..0.71 V); own rows ca_dc (11.3..16.3 mV), ca_dc_mismatch (3.6..28.0 mV), servo_stability, servo_dc_gain, servo_z150, servo_range, servo_settle (stab_servo); the whole-channel calibration with mismatch: `make calib-mismatch HEAVY=2` (README); CI run
+   * - R11
+     - CA loop gain at 150 kHz 4.60 at ff_hot against 6 (input CM 0.45 V, r = 0)
+     - moderate
+     - The driver's CM-sense resistors removed (R24), the detector's inputs raised to 1 MOhm, the CA's bias +15 %
+     - stab_ca: own row ca_loop_gain (6.62..9.38; 6.62 at ff_hot); three attempts recorded in doc/failures.md; CI run
+   * - R12
+     - One calib run took 47 min on one core, CI 54 min on 8 cores
+     - serious
+     - Profiled (ngspice rusage, time points per clock of a slot): the 21 level shifters took about 60 % of the matrix load time; each lost its pre-driver inverters (84 MOS), the detector's 110 resistor units became 12 devices, the first r sweep starts at the code expected from s, the bench's clock and windows were mended
+     - README (calib and CI times before and after); over the plan still: signoff/pending ci_time
+   * - R13
+     - The review table was not where the specification puts it
+     - minor
+     - This file
+     - doc/design_review.rst
+   * - R14
+     - Noise was referred at the pads, where the touch enters behind Rp (reads about 6 % low)
+     - minor
+     - The noise bench injects its input current between the electrode nodes
+     - noise row (4.36 pA/rtHz at tt; 3.99 with the first cut's injection at the pads); CI run
+   * - R15
+     - Start-up was not stated
+     - minor
+     - No block is self-biased: every bias comes from IREF through mirrors (bias, drv_ota, ca with its servo, magdet); the loops (ICMFB, CA, CMFB, servo, detector amplifiers) and the latches (comp's SR latch, ls_up, magdet's window latch) start from the supply ramp, the latches in a designed state set by capacitive asymmetry
+     - calib and power benches start from zero with both supplies ramped in 5 us at every corner; own rows ls_up_powerup, ls_dn_powerup; servo_settle (75..103 us from power-up); CI run
+   * - R16
+     - The touch response scattered by about 5 %: the two heavy runs, identical up to the mismatch switch, read 1.80 and 1.66 mV
+     - moderate
+     - Not numerical: windows closed on the clock edge that switched the mismatch (or the touch), and the last sample caught the switching spike. Every switch now moves one clock after its window; the clock starts at 0 V
+     - calib at each corner: both heavy runs read the same touch reference ({{touch_ref}}); CI run
+   * - R17
+     - The end of calibration is limited by the detector near its floor (codes toggle between neighbours)
+     - observation
+     - The model keeps the detector's floor, slope and the comparator's offset
+     - model_agree and the model's codes against the transistors' come with the model (pending model)
+   * - R18
+     - One PCell instance a unit would double the simulated transistors of the drawn stage
+     - serious
+     - Multi-finger segments, strength step from operating point and AC runs, one extracted calib timed first
+     - later work: the drawn output stage (pending drv_out_layout)
+   * - R19
+     - A smaller RFB with CFB raised runs the wrong way: |Z| <= RFB, 0.41..0.48 V left on the worst sample
+     - serious
+     - The DC servo of R10; RFB and CFB unchanged
+     - as R10
+   * - R20
+     - The strength-step window over mismatch samples fails by construction (sigma of the 15 -> 16 step 0.3 % of the base)
+     - moderate
+     - Over samples the drawn stage's own row asks monotonic steps; the locked window holds at the corners
+     - later work: the drawn output stage's configuration (pending drv_out_layout)
+   * - R21
+     - A tie moves the code when hold A is written and keeps it when hold B is
+     - moderate
+     - A tie is decided by the comparator's offset and moves at most one step
+     - later work: the logic's self-checking bench, tie case (pending logic_testbench)
+   * - R22
+     - The suggested model fault is seen by no model row
+     - moderate
+     - A slip that makes R(code) non-monotonic (two bit lines swapped)
+     - later work: the model and its fault (pending model, fault_circuit_model)
+   * - R23
+     - The held best got two more clocks of detection than the trial it was compared with: the follower creeps 2..4.5 mV, always in the trial's favour
+     - serious
+     - A latch in magdet, set by PK_RST and cleared by CMP_CLK, closes the written hold's switch only from the reset to the strobe
+     - magdet bench in slot timing: own rows hold_creep (+0.49..+1.02 mV; 2.5..4.0 mV before) and hold_equal (+0.75..+0.97 mV; 2.0..5.6 mV before); calibrated residual at tt, heavy = 1: 45.3 mV before, {{resid_after}} after (calib, the runs in the README)
+   * - R24
+     - drv_ota's CM-sense resistors (2 x 10 kOhm between XA and XB) took about 14 % of the CA's feedback factor
+     - moderate
+     - Each sense device of drv_ota's input pairs split in two halves gated by XA and XB; no resistor between them
+     - stab_drv (driver_stability 54.0..66.5 deg, driver_loop_gain 32.7..34.7 dB); stab_ca (ca_loop_gain 6.62..9.38; 6.62 at ff_hot); CI run
+   * - R25
+     - Two of the calib post script's two-period windows were read over one period (266 samples of 50 ns)
+     - moderate
+     - whole_periods() allows one sample of a window read off a sampled record
+     - pytest test_window_one_sample_short_still_counts_its_periods and test_two_period_window_amplitude_on_50ns_grid
+   * - R26
+     - hold_droop and hold_cm judged signed figures against a lone max
+     - minor
+     - Both rows (and the new hold rows) bound the signed figure from -2 to 2 mV
+     - the rows in signoff/kumselfcapcal.toml; CI run
+   * - R27
+     - ls_up's pull-ups were about as strong as its pull-downs at ss_cold, not a tenth
+     - minor
+     - 1 um / 8 um pull-ups (10..14 uA against 112..219 uA)
+     - ls_up bench into 2.6 pF at vddl: own rows ls_up_delay (3.0..30.5 ns), ls_up_edge, ls_up_swing, ls_up_powerup, every corner and the crossings (doc/crossings.md); CI run
+   * - R28
+     - A stuck comparator ends in a finished calibration with arbitrary codes
+     - minor
+     - A start-up check of the comparator (a certainly worse code in both hold roles; on failure codes 0 and an error output)
+     - later work: the logic's bench, stuck-comparator cases (pending logic_testbench); the check is not in rtl/kscc_cal.sv yet
+   * - R29
+     - ca_cm and magdet reached their operating point only through ngspice's transient fallback
+     - minor
+     - Both start from zero with ramped supplies (uic); ca_cm takes gm from transient runs with 250 kHz tones; thd likewise
+     - CI log: no fallback note for ca_cm, magdet, thd (none for ca_cm, magdet or thd in the CI run; noise and stab_drv still reach an operating point by the fallback, on signoff/pending as ac_op_fallback)
