@@ -180,3 +180,55 @@ its operating point from scratch with the driver and the CA together; no iterati
 gmin or reltol change cleared it. Fix: both benches start from zero with ramped supplies (uic); ca_cm takes
 gm from two transient runs with 250 kHz tones (within 1.6 % of the old 1 kHz AC figure at tt). Run: ca_cm and
 thd at the three corners, no fallback note in their logs.
+
+## 2026-12-21, calib bench: where a calibration run's time goes (design review R12)
+Symptom: one calib run at tt took 47 min on one core and the whole CI 54 min on 8 cores (first cut), over the
+plan of 20 and 30 min. Profile (ngspice `rusage`, scratch runs of the calib deck's first 300 us at tt, one
+core): 616 s, 5031 equations, 14321 accepted and 6061 rejected time points; about 1900 points a slot, of
+them about 800 at events (a code change with its level shifters, the strobe cluster, the detector reset);
+matrix load took most of the time. Weighed, not kept: the 21 level shifters replaced by behavioural
+sources, 190 s and load 405 -> 153 s, so the level shifters took about 60 % of the load time. Kept (no
+ideal stand-in, no tolerance eased): ls_up with one output inverter on each latch node (84 MOS fewer in
+the channel, its rows met at the corners and the crossings), one rppd device per resistor in magdet (about
+110 units -> 12 devices): 616 -> 451 s on the profile deck (-27 %; -20 % side by side under the same load,
+851 -> 680 s); the first r sweep starts at min(s, 15), the code expected from s, and the bench's windows
+were mended (R16): the calibration itself 1.30 / 1.33 ms -> 1.05 / 1.09 ms of simulated time at tt.
+Tried and dropped: a digital bench clock (d_osc, -9 %; the specification drives the clock through real
+impedance), KLU (no gain on the profile deck; kept later for another reason, below, and then 33 against 39 min on a whole run side by side), trtol 12 (-11 %, a looser tolerance), itl4 (no change), a clock generated inside
+the co-simulated Verilog (ngspice stops with a time reversal). Cause of what is left: the DC servo added
+since (two 12 pF integrators and about 30 devices) and a first window moved to 133 us, after the servo has
+settled, took back the gain: {{calib_after}}. Not met: signoff/pending ci_time.
+
+## 2026-12-21, calib bench: the last window ended on the run's last sample
+Symptom: the CI run of the calib bench gave no value at tt (heavy = 1), ss_cold (heavy = 2) and ff_hot
+(heavy = 2): "window 0.00132..0.001333 s is outside the record". Cause: the sequencer raised fin, which
+stops the run, on the clock that closed window 5, so the record ended 86 ns short of the window's two
+periods once the windows moved (the first window at 133 us); the post script rightly refused to read past
+the record. Fix: fin rises one clock after window 5 closes. Run: the calib runs of this round at the three
+corners (README).
+
+## 2026-12-21, calib bench: touch after calibration read while the DC servo settled
+Symptom: touch ratio 0.77 at ss_cold (heavy = 1) against 0.8 in the CI run; from the same run's records
+with the last window's four missing samples held flat (a scratch reading, the post script refused them)
+0.78 at tt (heavy = 1), 0.94 at ss_cold and 1.45 at ff_hot (heavy = 2), where the first cut read 0.87..1.05. Cause: the final
+codes, applied at done, move the driver's differential DC; the CA's DC servo settles from that with a time
+constant of about 25 us, and window 4 opened 3 drive periods after done: the CA output's DC still moved 2..5
+mV a period and the 150 kHz phasor 0.1..0.4 mV a period, as large as the 1.7 mV touch over the 5 periods
+between windows 4 and 5 (per-period phasors of the ss_cold and ff_hot records). Fix: window 4 opens 16
+periods (107 us) after done; the reference windows already sat 133 us after power-up. The settling is the
+channel's: after calibration a touch controller waits about 100 us (datasheet, later) before it reads.
+Run: the calib runs of this round (README).
+
+## 2026-12-21, calib bench: "timestep too small" 25 ns after the comparator's strobe ends
+Symptom: ngspice stopped calib at tt with heavy = 2 at 1.158 ms (the CI run and the nominal run of `make
+calib-mismatch HEAVY=2` alike) and mismatch sample 2 at 1.438 ms: "timestep too small ... cause
+unrecorded"; the other corners, heavy = 1 and samples 1 and 3 ran through. Both stops came 25 ns after
+CMP_CLK's logic edge fell, in the same slot phase, while ls_up's output passed 3.05 V. Diagnosis: a rerun
+saving every node from 1.150 ms stopped at the same point; the last accepted steps were 2 ns long with node
+movements of 0.1 V/ns at most, and Newton then failed at every step down to 1e-19 s, with no node named: no
+fast edge, a linear solve that fails. A restart from all node voltages at the last accepted point, the
+logic replaced by sources, ran through. Removing comp's tail reset device earlier (its note above) had only
+moved the stop. Tried: 1 TOhm from every node to ground (`rshunt`): the nominal ran through, sample 2 then
+stopped at 1.508 ms. Fix: the calib deck runs the KLU solver: both runs through, the nominal with the same
+codes and figures as with the shunt (offset 47.5 mV, cut 30.07 dB, touch ratio 1.025), 33 min against 39 min
+side by side (scratch copies of the CI decks, tt, heavy = 2).
