@@ -32,7 +32,7 @@ function fails, or the plan can't be met), moderate (a figure is wrong or a marg
      - Mismatch placed at the pad, in front of Rp, reverses the phase: calib ends at (9, 0) with 10.4 dB
      - serious
      - The 12 % and the 40 fF touch sit at the electrode node behind Rp, through bench switches of 5 ohm
-     - calib deck (read); main_cut at heavy = 1 and 2 ({{cut}}); CI run
+     - calib deck (read); main_cut at heavy = 1 and 2 (30.09 dB at heavy = 1, 30.07 dB at heavy = 2); CI run
    * - R3
      - The feedback networks draw 23 uA peak of CM current that the driver splits in its unit ratio: a model on the paper's equation 1 is 15..18 % off
      - serious
@@ -96,7 +96,7 @@ function fails, or the plan can't be met), moderate (a figure is wrong or a marg
    * - R12
      - One calib run took 47 min on one core, CI 54 min on 8 cores
      - serious
-     - Profiled (ngspice rusage, time points per clock of a slot): the 21 level shifters took about 60 % of the matrix load time; each lost its pre-driver inverters (84 MOS), the detector's 110 resistor units became 12 devices, the first r sweep starts at the code expected from s, the bench's clock and windows were mended
+     - Profiled (ngspice rusage, time points per clock of a slot): the 21 level shifters took about 60 % of the matrix load time; they lost their pre-driver inverters (84 MOS; restored when the calibration runs stopped at logic edges, doc/failures.md), the detector's 110 resistor units became 12 devices, the first r sweep starts at the code expected from s, the bench's clock and windows were mended, and the calib deck runs the KLU solver (which also cleared two stops of the default solver); the DC servo and the settled measurement windows took back part of the gain
      - README (calib and CI times before and after); over the plan still: signoff/pending ci_time
    * - R13
      - The review table was not where the specification puts it
@@ -117,7 +117,7 @@ function fails, or the plan can't be met), moderate (a figure is wrong or a marg
      - The touch response scattered by about 5 %: the two heavy runs, identical up to the mismatch switch, read 1.80 and 1.66 mV
      - moderate
      - Not numerical: windows closed on the clock edge that switched the mismatch (or the touch), and the last sample caught the switching spike. Every switch now moves one clock after its window; the clock starts at 0 V
-     - calib at each corner: both heavy runs read the same touch reference ({{touch_ref}}); CI run
+     - calib at each corner: both heavy runs read the same touch reference (1.850 mV in both tt runs, 1.710 mV in both ss_cold runs, 2.007 mV at ff_hot); CI run
    * - R17
      - The end of calibration is limited by the detector near its floor (codes toggle between neighbours)
      - observation
@@ -152,7 +152,7 @@ function fails, or the plan can't be met), moderate (a figure is wrong or a marg
      - The held best got two more clocks of detection than the trial it was compared with: the follower creeps 2..4.5 mV, always in the trial's favour
      - serious
      - A latch in magdet, set by PK_RST and cleared by CMP_CLK, closes the written hold's switch only from the reset to the strobe
-     - magdet bench in slot timing: own rows hold_creep (+0.49..+1.02 mV; 2.5..4.0 mV before) and hold_equal (+0.75..+0.97 mV; 2.0..5.6 mV before); calibrated residual at tt, heavy = 1: 45.3 mV before, {{resid_after}} after (calib, the runs in the README)
+     - magdet bench in slot timing: own rows hold_creep (+0.49..+1.02 mV; 2.5..4.0 mV before) and hold_equal (+0.75..+0.97 mV; 2.0..5.6 mV before); calibrated residual at tt, heavy = 1: 45.3 mV before; 45.8 mV with the new detector and level shifters alone (scratch calib run at tt); 47.4 mV with the DC servo as well (CI run); the codes 9, 0, 0, 10 in all three
    * - R24
      - drv_ota's CM-sense resistors (2 x 10 kOhm between XA and XB) took about 14 % of the CA's feedback factor
      - moderate
@@ -172,7 +172,7 @@ function fails, or the plan can't be met), moderate (a figure is wrong or a marg
      - ls_up's pull-ups were about as strong as its pull-downs at ss_cold, not a tenth
      - minor
      - 1 um / 8 um pull-ups (10..14 uA against 112..219 uA)
-     - ls_up bench into 2.6 pF at vddl: own rows ls_up_delay (3.0..30.5 ns), ls_up_edge, ls_up_swing, ls_up_powerup, every corner and the crossings (doc/crossings.md); CI run
+     - ls_up bench into 2.6 pF at vddl: own rows ls_up_delay (3.2..23.3 ns at the corners, 3.3..24.0 ns at the crossings), ls_up_edge (3.9..4.9 ns), ls_up_swing, ls_up_powerup, every corner and the crossings (doc/crossings.md); CI run
    * - R28
      - A stuck comparator ends in a finished calibration with arbitrary codes
      - minor

@@ -8,18 +8,20 @@ segments that supply unequal currents, and a series resistor ladder per input ma
 A calibration logic (SystemVerilog, 1.2 V) picks the heavy electrode, sweeps the drive code, then the
 resistor code, probes the diagonal neighbours, and repeats until the magnitude stops falling.
 
-This is the first cut: every analog block as hand-sized transistors, the logic running in ngspice's
-d_cosim through Icarus, calibrating on the whole channel. Nothing is drawn yet; the Verilog-A model, the
-logic's own bench and flow, the planted faults and the datasheet come later (signoff/pending).
+Every analog block is a hand-sized transistor schematic, and the logic runs in ngspice's d_cosim through
+Icarus, calibrating the whole channel at every corner. The circuit's architecture is settled; nothing is
+drawn yet. The drawn output stage, the Verilog-A model, the logic's own bench and flow, and the datasheet
+come next (signoff/pending).
 
 ## Block diagram
 
 ```
  VDRV (150 kHz, 1.65 V +- 1.2 V) --> drv_ota --PG/NG--> drv_out --+-- XA (80 + s_a units) -- pir A (r_a) -- PAD_A -- Rp -- Cp (electrode A)
-                       ^  CM of XA, XB  (rail-to-rail)            +-- XB (80 + s_b units) -- pir B (r_b) -- PAD_B -- Rp -- Cp (electrode B)
+                       ^  CM of XA, XB (split input devices)      +-- XB (80 + s_b units) -- pir B (r_b) -- PAD_B -- Rp -- Cp (electrode B)
                        +------------------------------------------+
- XA, XB --> ca (folded cascode, complementary steered input, RFB 200k || CFB 20p, CMFB) --> VOP, VON
- VOP, VON --> magdet (differential rectifier, two hold capacitors HA/HB, roles swap) --> comp (StrongARM + SR latch)
+ XA, XB --> ca: folded cascode, complementary steered input, RFB 200k || CFB 20p, CMFB --> VOP, VON
+            + DC servo: VOP - VON integrated on 12 pF, current sources back into XA, XB (the driver's DC)
+ VOP, VON --> magdet (differential rectifier, holds HA/HB, roles swap; window latch PK_RST .. CMP_CLK) --> comp (StrongARM + SR latch)
  comp --> ls_dn --> kscc_cal (1.2 V logic, 1.2 MHz) --> ls_up x 21 --> s_a, s_b, r_a, r_b, PK_RST, PK_SEL, CMP_CLK
  bias: mirrors from the 10 uA IREF; VCM = VDD/2
 ```
@@ -27,63 +29,117 @@ logic's own bench and flow, the planted faults and the datasheet come later (sig
 ## Results
 
 All figures are schematic simulations (ngspice 45, the kit's models, junction areas and estimated wire
-loads); none is from an extracted layout or the model yet. Command for every row: `signoff run
-signoff/kumselfcapcal.toml` (run by `make check`); the value is the worst over the row's corners (and
-heavy = 1 and 2 where it says so).
+loads); none is from an extracted layout or from the model. Command of every figure in this section:
+`signoff run signoff/kumselfcapcal.toml` (run by `make check` and so by `.ci/run`), at the row's corners
+(tt 3.3 V 27 C, ss_cold 3.135 V -20 C, ff_hot 3.465 V 85 C) and its fixed-seed mismatch samples; the
+value is the worst, with the range the run printed. Netlists: spice/*.spice (every block a schematic; the
+output stage drv_out is not drawn yet, so the offset row is judged with its schematic, not the extracted
+stage the specification names). Run of 2026-12-21 on commit c7d3b36.
 
-| row | limit | value | corner | netlist | command that made it |
-|---|---|---|---|---|---|
-| offset | <= 0.8 V | 0.050 V worst (0.040..0.050 V; 1.32..1.51 V before calibration) | ff_hot, heavy = 1 | schematic (the output stage is not drawn yet) | signoff run |
-| main_cut | >= 20 dB | 30.3 dB (heavy = 1), 30.3 dB (heavy = 2) | tt | schematic | signoff run |
-| main_touch | >= 0.8 | 0.87 worst (0.87..1.05) | ss_cold, heavy = 1 | schematic | signoff run |
-| driver_thd | <= -36 dBc | -53.0 dBc (-54.7 tt, -55.9 ss_cold) | ff_hot | schematic | signoff run |
-| driver_thd_stretch | <= -46 dBc | -53.0 dBc | ff_hot | schematic | signoff run |
-| driver_thd_mismatch | <= -36 dBc | -54.2 dBc, 5 samples | tt | schematic | signoff run |
-| ladder_step | 14..26 ohm | 17.6..23.3 ohm over CM 0.45..2.85 V | all | schematic | signoff run |
-| ladder_monotonic | 1 | 1 | all | schematic | signoff run |
-| ladder_step_mismatch | 14..26 ohm | 18.6..22.3 ohm, 20 samples | tt | schematic | signoff run |
-| noise | <= 20 pA/rtHz | 3.99 pA/rtHz (.noise at VDRV 1.65 V; 3.98 at 0.45 V, 4.21 at 2.85 V) | tt | schematic | signoff run |
-| power | <= 6 mW | 3.21 mW | tt | schematic | signoff run |
-| driver_stability | >= 45 deg | 52.7 deg (codes 0, 31; VDRV 0.45, 1.65, 2.85 V) | tt | schematic | signoff run |
-| ca_stability | >= 45 deg | 101.1 deg (r = 0, 15; input CM 0.45, 1.65, 2.85 V) | ss_cold | schematic | signoff run |
-| cmfb_stability | >= 45 deg | 92.2 deg | ss_cold | schematic | signoff run |
-| model_cut, model_cal_time, model_agree | | not built yet (pending) | | model | |
-| logic_bench, logic_reset, flow_* | | not built yet (pending) | | | |
+| row | figure as signoff printed it: worst value (limit) where; range over corners, heavy sides and samples |
+|---|---|
+| offset | 0.0563739 V (at most 0.8) at ff_hot heavy=2; 6 values from 0.042616 to 0.056374 |
+| main_cut | 30.068 dB (at least 20) at tt heavy=2; 2 values from 30.068 to 30.093 |
+| main_touch | 0.910875 (at least 0.8) at ss_cold heavy=1; 6 values from 0.91087 to 1.0244 |
+| driver_thd | -53.5666 dBc (at most -36) at ff_hot; 6 values from -56.575 to -53.567 |
+| driver_thd_stretch | -53.5666 dBc (stretch goal: at most -46; signoff prints the figure, and lists no pass or fail for a stretch row) |
+| driver_thd_mismatch | -50.714 dBc (at most -36) at tt sample 1; 10 values from -55.998 to -50.714 |
+| ladder_step | 23.308 ohm (at least 14, at most 26) at ss_cold; 6 values from 17.573 to 23.308 |
+| ladder_monotonic | 1 (at least 1) at tt; 3 values from 1 to 1 |
+| ladder_step_mismatch | 22.268 ohm (at least 14, at most 26) at tt sample 15; 40 values from 18.6 to 22.268 |
+| noise | 4.35966 pA/rtHz (at most 20) at tt |
+| power | 3.76915 mW (at most 6) at tt |
+| driver_stability | 54.0334 deg (at least 45) at tt; 18 values from 54.033 to 66.543 |
+| ca_stability | 96.787 deg (at least 45) at ss_cold; 18 values from 96.787 to 104.02 |
+| cmfb_stability | 88.8369 deg (at least 45) at ss_cold; 18 values from 88.837 to 113.65 |
+| model_cut (and its stretch goal), model_cal_time, model_agree | not built yet (signoff/pending): the model |
+| logic_bench, logic_reset, flow_setup, flow_hold, flow_routing | not built yet (signoff/pending): the logic's bench and flow |
 
-The project's own rows (design-review findings kept as rows, docs/design-review.md):
+The project's own rows (design-review findings kept as rows; doc/design_review.rst), same run:
 
-| row | bound | value | corner | command |
-|---|---|---|---|---|
-| ca_cm_ripple | <= 20 mV | 9.57 mV | ss_cold | signoff run |
-| ca_gm | >= 1.5 mS | 1.81 mS | ff_hot | signoff run |
-| ca_loop_gain | >= 6 | 4.60 (unmet, pending) | ff_hot | signoff run |
-| driver_loop_gain | >= 30 dB | 32.7 dB | ff_hot | signoff run |
-| ladder_switch_cap | <= 0.3 pF | 0 pF | all | signoff run |
-| hold_droop | <= 2 mV | 0.52 mV | tt | signoff run |
-| hold_cm | <= 2 mV | 0.03 mV | ff_hot | signoff run |
-| hold_compare | 1 | 1 | all | signoff run |
-| thd_ca_guard | <= 1 V | 0.65 V | ss_cold | signoff run |
-| thd_ca_guard_mismatch | <= 1 V | 1.59 V (unmet, pending) | tt, 5 samples | signoff run |
+| row | figure as signoff printed it (bound from the architecture's budgets) |
+|---|---|
+| ca_cm_ripple | 8.6705 mV (at most 20) at ss_cold; 3 values from 7.831 to 8.6705 |
+| ca_gm | 2.0393 mS (at least 1.5) at ff_hot; 3 values from 2.0393 to 2.4753 |
+| ca_loop_gain | 6.61626 (at least 6) at ff_hot; 18 values from 6.6163 to 9.3783 |
+| driver_loop_gain | 32.7287 dB (at least 30) at ff_hot; 18 values from 32.729 to 34.684 |
+| ladder_switch_cap | 0 pF (at most 0.3) at tt; 3 values from 0 to 0 |
+| hold_droop | 1.29544 mV (at least -2, at most 2) at ff_hot; 3 values from 0.57397 to 1.2954 |
+| hold_cm | 0.116561 mV (at least -2, at most 2) at ff_hot; 3 values from 0.048281 to 0.11656 |
+| hold_creep | 1.05948 mV (at least -2, at most 2) at ff_hot; 3 values from 0.54493 to 1.0595 |
+| hold_equal | 0.900786 mV (at least -2, at most 2) at ff_hot; 3 values from 0.70109 to 0.90079 |
+| hold_compare | 1 (at least 1) at tt; 3 values from 1 to 1 |
+| hold_compare_mismatch | 1 (at least 1) at tt sample 1; 10 values from 1 to 1 |
+| ls_up_delay | 23.34 ns (at most 50) at ss_cold; 12 values from 3.225 to 23.34 |
+| ls_up_edge | 4.874 ns (at most 50) at ss_cold; 12 values from 3.9 to 4.874 |
+| ls_up_swing | 100 % (at least 95) at tt; 3 values from 100 to 100 |
+| ls_up_powerup | 1 (at least 1) at tt; 3 values from 1 to 1 |
+| ls_dn_delay | 7.805 ns (at most 50) at ss_cold; 12 values from 0.782 to 7.805 |
+| ls_dn_edge | 9.053 ns (at most 50) at ss_cold; 12 values from 0.391 to 9.053 |
+| ls_dn_swing | 100 % (at least 95) at tt; 3 values from 100 to 100 |
+| ls_dn_powerup | 1 (at least 1) at tt; 3 values from 1 to 1 |
+| thd_ca_guard | 0.687363 V (at most 1) at ff_hot; 3 values from 0.65802 to 0.68736 |
+| thd_ca_guard_mismatch | 0.712001 V (at most 1) at tt sample 3; 5 values from 0.53268 to 0.712 |
+| ca_dc | 0.0163191 V (at most 0.3) at ff_hot; 3 values from 0.011254 to 0.016319 |
+| ca_dc_mismatch | 0.0279822 V (at most 0.3) at tt sample 1; 5 values from 0.003626 to 0.027982 |
+| servo_stability | 80.4792 deg (at least 45) at ss_cold; 9 values from 80.479 to 81.459 |
+| servo_dc_gain | 287.904 (at least 6) at ss_cold; 9 values from 287.9 to 342.01 |
+| servo_z150 | 1.5082 % (at most 2) at ff_hot; 9 values from 0.819 to 1.5082 |
+| servo_range | 9.90471 uA (at least 8) at ff_hot; 9 values from 9.9047 to 9.9221 |
+| servo_settle | 103.141 us (at most 150) at ss_cold; 3 values from 74.608 to 103.14 |
 
-Calibration on the whole channel, per corner and heavy electrode (the `calib` bench in the same run):
+### Calibration on the whole channel
+
+The `calib` bench in the same run: the product logic kscc_cal in Icarus through d_cosim, every analog
+block on transistors, the 12 % on electrode A (heavy = 1) or B (heavy = 2). Offset = 150 kHz amplitude of
+VOP - VON; touch = |phasor with the 40 fF - phasor without|, reference at codes 0 on a matched panel;
+calibration time from reset to done.
 
 | corner | heavy | offset before | offset after | cut | touch ref / after | touch ratio | calibration time | codes s_a s_b r_a r_b |
 |---|---|---|---|---|---|---|---|---|
-| tt | A | 1.417 V | 43.3 mV | 30.3 dB | 1.80 / 1.72 mV | 0.96 | 1.30 ms | 9 0 0 10 |
-| tt | B | 1.417 V | 43.2 mV | 30.3 dB | 1.66 / 1.75 mV | 1.05 | 1.33 ms | 0 9 10 0 |
-| ss_cold | A | 1.324 V | 39.6 mV | 30.5 dB | 1.69 / 1.47 mV | 0.87 | 1.26 ms | 9 0 0 9 |
-| ss_cold | B | 1.324 V | 39.8 mV | 30.4 dB | 1.54 / 1.45 mV | 0.94 | 1.30 ms | 0 9 9 0 |
-| ff_hot | A | 1.511 V | 50.3 mV | 29.6 dB | 1.82 / 1.71 mV | 0.94 | 1.65 ms | 9 0 0 11 |
-| ff_hot | B | 1.511 V | 50.3 mV | 29.6 dB | 1.87 / 1.81 mV | 0.97 | 1.37 ms | 0 9 11 0 |
+| tt | A | 1.516 V | 47.4 mV | 30.1 dB | 1.85 / 1.70 mV | 0.918 | 1.05 ms | 9 0 0 10 |
+| tt | B | 1.515 V | 47.5 mV | 30.1 dB | 1.85 / 1.90 mV | 1.024 | 1.09 ms | 0 9 10 0 |
+| ss_cold | A | 1.398 V | 42.6 mV | 30.3 dB | 1.71 / 1.56 mV | 0.911 | 1.05 ms | 9 0 0 9 |
+| ss_cold | B | 1.398 V | 42.7 mV | 30.3 dB | 1.71 / 1.75 mV | 1.021 | 1.09 ms | 0 9 9 0 |
+| ff_hot | A | 1.645 V | 56.2 mV | 29.3 dB | 2.01 / 1.84 mV | 0.917 | 1.40 ms | 9 0 0 11 |
+| ff_hot | B | 1.645 V | 56.4 mV | 29.3 dB | 2.01 / 2.04 mV | 1.018 | 1.12 ms | 0 9 11 0 |
 
-The touch figures carry about 5 % of numerical scatter: a touch is 2 mV on outputs that swing with the
-drive, near the simulator's tolerance (reltol 1e-4 of 1.65 V is 0.17 mV). The two runs at one corner share
-their first 87 us (matched panel, codes 0), yet read the touch reference 1.80 and 1.66 mV at tt.
+The calibration at tt, heavy = 1 (`make calib`, the same run as the first row): the logic picks electrode
+A, sweeps s_a up to the first rise, sweeps r_b from the code expected from s_a, probes the diagonals,
+iterates and stops with done. After done the channel settles for 16 drive periods (107 us, the CA's DC
+servo) before the touch is measured.
 
-The calibration at tt (`make calib`, the same run as the first row): the logic picks electrode A, sweeps
-s_a up to the first rise, sweeps r_b, probes the diagonals, iterates and stops with done.
+![calibration at tt](doc/calib_tt.png)
 
-![calibration at tt](docs/calib_tt.png)
+### Calibration with mismatch (outside CI)
+
+`make calib-mismatch HEAVY=2` (`signoff sim signoff/kumselfcapcal.toml calib --corner tt --at heavy=2
+--samples 3`): the nominal run and three fixed-seed mismatch samples (the kit's MOS, rppd and cmim
+mismatch; signoff's fixed-seed samples 1, 2 and 3) at tt, on commit c7d3b36 (2026-12-21, beside the CI run), schematic. Heavy = 2 because it
+was the side that calibrated longer at tt in the runs before (1.09 against 1.05 ms).
+
+| run | offset before | offset after | cut | touch ratio | calibration time | codes s_a s_b r_a r_b |
+|---|---|---|---|---|---|---|
+| nominal | 1.515 V | 47.5 mV | 30.1 dB | 1.024 | 1.09 ms | 0 9 10 0 |
+| sample 1 | 1.454 V | 63.9 mV | 27.1 dB | 1.024 | 1.16 ms | 0 8 9 0 |
+| sample 2 | still running when this README was written: no figure yet (it stopped the run on commit 1b1a12c; see below) ||||||
+| sample 3 | 1.497 V | 100.0 mV | 23.5 dB | 1.049 | 1.12 ms | 0 9 9 0 |
+
+Earlier runs of the same command, kept with their failures (doc/failures.md):
+- commit 1b1a12c (default solver, ls_up with one inverter a latch node, touch windows 3 periods after
+  done): the nominal run stopped at 1.158 ms and sample 2 at 1.438 ms ("timestep too small"); sample 3's
+  post script refused its last window (the record ended 86 ns short of it); sample 1: offset 63.7 mV, cut
+  27.2 dB, touch ratio 0.958, 0.81 ms, codes 0 8 9 0.
+- commit 6cb5366 (KLU solver, the same ls_up, touch windows 16 periods after done): nominal 47.5 mV, 30.1 dB,
+  touch ratio 1.025, 1.09 ms, codes 0 9 10 0; sample 1 63.9 mV, 27.1 dB, 1.032, 0.81 ms, 0 8 9 0; sample 3
+  74.0 mV, 26.1 dB, 1.055, 1.05 ms, 0 9 10 0; sample 2 stopped by hand after 36 min of CPU to free the cores
+  for the CI run (the same deck in a scratch copy ran through: 30.8 mV, 32.9 dB, 1.045, 1.40 ms, 0 8 10 0).
+
+### Crossings (outside CI)
+
+`make crossings`: each block's shortest bench at ff MOS 85 C 3.135 V, ss MOS with best-case passives
+-20 C 3.135 V, and ff MOS with worst-case passives 85 C 3.465 V. All 25 rows met; the table is in
+doc/crossings.md.
 
 ## Set-up and use
 
@@ -96,40 +152,45 @@ make calib     # the main job: Python packages, gm/ID tables, the logic image, t
 make check     # the tests: pytest on the measurement code, then signoff run on every configuration
 ```
 
-`.ci/run` installs what the project uses and runs `make check`.
+`.ci/run` installs what the project uses and runs `make check`. Longer records, not in CI:
+`make calib-mismatch HEAVY=2` (above) and `make crossings` (doc/crossings.md).
 
 Tools the project needs (not installed by it): ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13
 (with libvvp, for d_cosim's ivlng), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with pip, and
 `signoff`, the sign-off command that judges every row (`signoff help`). Its last line is the verdict:
-only SIGNOFF PASS is signed off. This first cut ends SIGNOFF OPEN: everything that fails is on
-signoff/pending, the list that CI prints.
+only SIGNOFF PASS is signed off. This design ends SIGNOFF OPEN: everything that fails or is not built yet
+is on signoff/pending, the list that CI prints.
 
 ## Layout of the repository
 
 | path | what |
 |---|---|
-| spice/ | one leaf subcircuit a file (bias, drv_ota, drv_out, pir, ca, magdet, comp, ls_up, ls_dn); spice/channel.spice is the top that the benches include |
+| spice/ | one block a file (bias, drv_ota, drv_out, pir, ca with its DC servo, magdet, comp, ls_up, ls_dn); spice/channel.spice is the top that the benches include |
 | benches/ | plain ngspice decks, one a bench; benches/rtl/ the calib bench's sequencer (bench code) |
 | rtl/kscc_cal.sv | the calibration logic |
 | kscc/ | product Python: gm/ID tables from ngspice sweeps (`python3 -m kscc.gmid`), waveform measurements (whole-period I/Q phasors, touch as a phasor difference, THD, peaks), bench post scripts, plots |
-| tests/ | pytest on known sines and on missing or garbled records |
+| tests/ | pytest on known sines and on missing or garbled records; tests/faults/ the planted circuit fault (a patch applied to a copy by signoff's faults check) |
 | signoff/ | the configuration, the locked limits (copied, never edited here) and the pending list |
-| docs/ | design-review table, design failures, plots |
+| crossings/ | the configuration of the crossings run (outside CI) |
+| doc/ | design-review table (design_review.rst), design failures (failures.md), crossings, plots |
 
 Every device's size comment names its gm/ID point from the tables (`python3 -m kscc.gmid point ...`),
 built at `make` time from ngspice DC sweeps at tt, ss_cold and ff_hot (not committed).
 
-## Budgets of time (review finding R8)
+## Budgets of time (design review R8, R12)
 
-Measured on this machine (8 cores):
+Measured on this machine (8 cores). One calib run at tt on one core:
 
-- one calib run at tt on one core, nothing else running heavily: 47 min 19 s
-  (`signoff sim signoff/kumselfcapcal.toml calib --corner tt --at heavy=1`); the calib bench's `minutes`
-  is set to 120 from it.
-- the whole CI (`.ci/run` on a clean clone with an empty HOME): 53 min 50 s, of which `signoff run` took
-  53 min 44 s; the six calib runs (3 corners x 2 heavy sides) ran side by side, about 50 min each.
+- first cut: 47 min 19 s (`signoff sim signoff/kumselfcapcal.toml calib --corner tt --at heavy=1`,
+  nothing else running heavily);
+- now: 41 to 44 min of CPU for each of the six calib runs in the CI run of commit c7d3b36, with ten to fourteen runs sharing the 8 cores (`make calib-mismatch` ran beside it); not timed alone.
 
-Both are over the plan (20 min a calib run, 45 min for CI); see signoff/pending (ci_time) and
-docs/failures.md. What was tried: a sinusoidal bench clock and `xtrtol` (1.5 x each, kept); looser
-simulator tolerances (1.8 x, dropped: they stopped runs at ss_cold and ff_hot). Not tried yet: fewer
-simulated devices where nothing is lost (the 21 level shifters are half the channel's transistors).
+The whole CI (`.ci/run` on a clean clone with an empty HOME): first cut 53 min 50 s; now 74 min 40 s on a clean clone with an empty HOME (commit c7d3b36, `make check` 4476 s; `make calib-mismatch` ran beside it on the same 8 cores), SIGNOFF OPEN.
+
+What changed in between (doc/failures.md has the profile): the level shifters lost their pre-driver
+inverters (84 MOS), the detector's resistor units became one device a resistor, the first r sweep starts
+at the code expected from s (the calibration ends 0.25 ms sooner in simulated time), and the calib deck
+runs the KLU solver (33 against 39 min side by side, and no stop at the comparator's reset edge); against that, the
+CA's DC servo added devices and two 12 pF integrators, the first window moved to 133 us (after the servo
+settles) and the after-calibration windows to 107 us after done. Both figures are still over the plan
+(20 min a calib run, 30 min for CI): signoff/pending, ci_time.

@@ -51,3 +51,27 @@ rows from it are met; the same note stands at the corners, on signoff/pending).
 | ls_dn_edge | at most 50 | ns | 0.48..5.437 | 0.391..9.053 | 0.452..3.568 |
 | ls_dn_swing | at least 95 | % | 100 | 100 | 100 |
 | ls_dn_powerup | at least 1 |  | 1 | 1 | 1 |
+
+## Rerun after the level shifter's pre-drivers came back
+
+The table above ran ls_up with one output inverter on each latch node. Its pre-driver inverters came back
+later (doc/failures.md), and the two benches that hold ls_up were run again at the three crossings on the
+restored cell: `signoff sim crossings/kumselfcapcal_crossings.toml ls_up --corner
+ff_hot_lowv,ss_cold_bcs,ff_hot_wcs` and the same for magdet (2026-12-21, schematic). Every row met:
+
+| row | limit | unit | ff_hot_lowv | ss_cold_bcs | ff_hot_wcs |
+|---|---|---|---|---|---|
+| ls_up_delay | at most 50 | ns | 3.846..24.00 | 4.584..21.98 | 3.275..21.51 |
+| ls_up_edge | at most 50 | ns | 4.124..4.433 | 4.155..4.875 | 3.9..4.071 |
+| ls_up_swing | at least 95 | % | 100 | 100 | 100 |
+| ls_up_powerup | at least 1 |  | 1 | 1 | 1 |
+| hold_droop | at least -2, at most 2 | mV | 1.010 | 0.6665 | 1.097 |
+| hold_cm | at least -2, at most 2 | mV | 0.09894 | 0.05777 | 0.09518 |
+| hold_creep | at least -2, at most 2 | mV | 0.8980 | 0.6289 | 0.9027 |
+| hold_equal | at least -2, at most 2 | mV | 0.8694 | 0.6178 | 0.9632 |
+| hold_compare | at least 1 |  | 1 | 1 | 1 |
+
+The other benches of the table hold the level shifters only with their inputs static (the whole channel
+with its codes held) and were not run again at the crossings; at the three corners the CI run of this
+round ran every bench on the restored cell (README).
+

@@ -187,17 +187,18 @@ plan of 20 and 30 min. Profile (ngspice `rusage`, scratch runs of the calib deck
 core): 616 s, 5031 equations, 14321 accepted and 6061 rejected time points; about 1900 points a slot, of
 them about 800 at events (a code change with its level shifters, the strobe cluster, the detector reset);
 matrix load took most of the time. Weighed, not kept: the 21 level shifters replaced by behavioural
-sources, 190 s and load 405 -> 153 s, so the level shifters took about 60 % of the load time. Kept (no
+sources, 190 s and load 405 -> 153 s, so the level shifters took about 60 % of the load time. Changed (no
 ideal stand-in, no tolerance eased): ls_up with one output inverter on each latch node (84 MOS fewer in
-the channel, its rows met at the corners and the crossings), one rppd device per resistor in magdet (about
-110 units -> 12 devices): 616 -> 451 s on the profile deck (-27 %; -20 % side by side under the same load,
+the channel, its rows met at the corners and the crossings; restored later, below), one rppd device per
+resistor in magdet (about 110 units -> 12 devices): both together 616 -> 451 s on the profile deck (-27 %; -20 % side by side under the same load,
 851 -> 680 s); the first r sweep starts at min(s, 15), the code expected from s, and the bench's windows
 were mended (R16): the calibration itself 1.30 / 1.33 ms -> 1.05 / 1.09 ms of simulated time at tt.
 Tried and dropped: a digital bench clock (d_osc, -9 %; the specification drives the clock through real
 impedance), KLU (no gain on the profile deck; kept later for another reason, below, and then 33 against 39 min on a whole run side by side), trtol 12 (-11 %, a looser tolerance), itl4 (no change), a clock generated inside
 the co-simulated Verilog (ngspice stops with a time reversal). Cause of what is left: the DC servo added
 since (two 12 pF integrators and about 30 devices) and a first window moved to 133 us, after the servo has
-settled, took back the gain: {{calib_after}}. Not met: signoff/pending ci_time.
+settled, the touch windows moved to 107 us after done, and the level shifters' pre-drivers came back
+(below) took back the gain: one calib run at tt now takes 41 min of CPU in the CI run (ten to fourteen runs sharing the 8 cores), against 47 min alone for the first cut. Not met: signoff/pending ci_time.
 
 ## 2026-12-21, calib bench: the last window ended on the run's last sample
 Symptom: the CI run of the calib bench gave no value at tt (heavy = 1), ss_cold (heavy = 2) and ff_hot
@@ -232,3 +233,16 @@ moved the stop. Tried: 1 TOhm from every node to ground (`rshunt`): the nominal 
 stopped at 1.508 ms. Fix: the calib deck runs the KLU solver: both runs through, the nominal with the same
 codes and figures as with the shunt (offset 47.5 mV, cut 30.07 dB, touch ratio 1.025), 33 min against 39 min
 side by side (scratch copies of the CI decks, tt, heavy = 2).
+
+## 2026-12-21, ls_up: one inverter on each latch node, and the calibration runs stopped
+Symptom: with the KLU solver the ss_cold run (heavy = 1) of the CI stopped at 0.739 ms, "timestep too
+small; cause unrecorded", 57 ns after a clock edge, at a slot's end where PK_SEL and the codes change;
+every stop of this round (1.03, 1.158, 1.438, 1.508 ms at tt, 0.739 ms at ss_cold; both solvers, with and
+without the shunt) came 10..25 ns after the logic's outputs moved, while a level shifter's output was in
+transition, and none came in the first cut's runs. Cause (by elimination, not isolated): the one change
+common to all of them against the first cut is ls_up's output inverter driven straight from the latch node,
+whose edge the 8 um pull-up makes 20..30 ns long, so the output inverter (and behind it magdet's NOR gates
+and comp's clock inverter, on CMP_CLK and PK_SEL) crossed its threshold slowly; magdet's new gates came in
+the same runs and can't be told apart from it. Fix: the pre-driver inverters are back in ls_up (1 um / 3
+um, sharpening the latch node's edge; 84 MOS more in the channel); ls_up bench at the three corners and the
+crossings: delay 3.2..24.0 ns, edges 3.9..4.9 ns. Run: the CI run of this round (README).
