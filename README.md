@@ -122,7 +122,7 @@ was the side that calibrated longer at tt in the runs before (1.09 against 1.05 
 |---|---|---|---|---|---|---|
 | nominal | 1.515 V | 47.5 mV | 30.1 dB | 1.024 | 1.09 ms | 0 9 10 0 |
 | sample 1 | 1.454 V | 63.9 mV | 27.1 dB | 1.024 | 1.16 ms | 0 8 9 0 |
-| sample 2 | still running when this README was written: no figure yet (it stopped the run on commit 1b1a12c; see below) ||||||
+| sample 2 | 1.353 V | 30.8 mV | 32.9 dB | 1.042 | 1.40 ms | 0 8 10 0 |
 | sample 3 | 1.497 V | 100.0 mV | 23.5 dB | 1.049 | 1.12 ms | 0 9 9 0 |
 
 Earlier runs of the same command, kept with their failures (doc/failures.md):
