@@ -25,12 +25,11 @@ calib: the whole channel on transistors, calibrating with the logic in d_cosim
 * vntol 10 uV, chgtol 0.1 pC) took 32251 Newton iterations for the first 260 us at tt against 58311, but
 * stopped the ss_cold start-up at 13 us and an ff_hot run at 1.06 ms with "timestep too small" (scratch
 * runs and a CI run of this deck); reltol 2e-4, or a 200 ns step limit with xtrtol 15, stopped at tt.
-* Solver: KLU (`.option klu`). With ngspice's default sparse solver, two of four runs at tt with heavy = 2
-* (the nominal at 1.158 ms, mismatch sample 2 at 1.438 ms) stopped with "timestep too small; cause
-* unrecorded", each 25 ns after CMP_CLK's falling edge, on slow node movements with Newton failing down to
-* 1e-19 s steps: the linear solve, not the circuit (doc/failures.md). With KLU both ran through, the nominal
-* to the same codes and figures as with a 1 TOhm shunt on every node (which still stopped sample 2 at 1.508
-* ms), and in 33 min against 39 min side by side. The block benches keep the default solver.
+* Solver: KLU (`.option klu`): 33 min against 39 min for the same run side by side with the default
+* sparse solver. Neither solver alone kept the runs going: with one output inverter straight on each
+* level-shifter latch node, the sparse solver stopped two tt runs (heavy = 2) and KLU an ss_cold run with
+* "timestep too small; cause unrecorded", each 10..25 ns after a logic edge; with ls_up's pre-drivers back
+* every run went through (doc/failures.md). The block benches keep the default solver.
 * Power-up: the run starts from zero (uic) and both supplies ramp up in 5 us, so every latch takes its
 * designed power-up state; the first measurement window opens at 133 us (20 drive periods), after the
 * CA's DC servo has settled (75..103 us from power-up with 1.6 V of driver DC, benches/stab_servo.sp).

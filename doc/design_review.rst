@@ -96,7 +96,7 @@ function fails, or the plan can't be met), moderate (a figure is wrong or a marg
    * - R12
      - One calib run took 47 min on one core, CI 54 min on 8 cores
      - serious
-     - Profiled (ngspice rusage, time points per clock of a slot): the 21 level shifters took about 60 % of the matrix load time; they lost their pre-driver inverters (84 MOS; restored when the calibration runs stopped at logic edges, doc/failures.md), the detector's 110 resistor units became 12 devices, the first r sweep starts at the code expected from s, the bench's clock and windows were mended, and the calib deck runs the KLU solver (which also cleared two stops of the default solver); the DC servo and the settled measurement windows took back part of the gain
+     - Profiled (ngspice rusage, time points per clock of a slot): the 21 level shifters took about 60 % of the matrix load time; they lost their pre-driver inverters (84 MOS; restored when the calibration runs stopped at logic edges, doc/failures.md), the detector's 110 resistor units became 12 devices, the first r sweep starts at the code expected from s, the bench's clock and windows were mended, and the calib deck runs the KLU solver; the DC servo and the settled measurement windows took back part of the gain
      - README (calib and CI times before and after); over the plan still: signoff/pending ci_time
    * - R13
      - The review table was not where the specification puts it
@@ -182,4 +182,4 @@ function fails, or the plan can't be met), moderate (a figure is wrong or a marg
      - ca_cm and magdet reached their operating point only through ngspice's transient fallback
      - minor
      - Both start from zero with ramped supplies (uic); ca_cm takes gm from transient runs with 250 kHz tones; thd likewise
-     - CI log: no fallback note for ca_cm, magdet, thd (none for ca_cm, magdet or thd in the CI run; noise and stab_drv still reach an operating point by the fallback, on signoff/pending as ac_op_fallback)
+     - CI log: no fallback note for ca_cm, magdet, thd (none for ca_cm, magdet or thd in the CI run; noise and stab_drv still reach an operating point by the fallback (their rows met; doc/failures.md))

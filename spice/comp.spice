@@ -41,9 +41,8 @@ XMNB OP  OM  VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8
 * (under 0.1 mV left on a hold against 0.5..1.1 mV with T floating, scratch runs of benches/magdet.sp),
 * but a whole-channel calibration run with it stopped at the comparator's reset edge with "timestep too
 * small" (calib at tt, heavy = 2, 1.03 ms). Without it the same stop came at the same edge later (1.158 ms,
-* and in a mismatch sample), so the device was not the cause: the linear solver was (benches/calib.sp now
-* runs KLU). T floats as in the first cut; the hold rows are met with it
-* floating (benches/magdet.sp at the three corners and over 10 samples)
+* and in a mismatch sample), so the device was not the cause (ls_up's slow output edge was, doc/failures.md).
+* T floats as in the first cut; the hold rows are met with it floating (benches/magdet.sp at the three corners and over 10 samples)
 XRXA XA  CLKB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XRXB XB  CLKB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XROM OM  CLKB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -191,7 +191,7 @@ What changed in between (doc/failures.md has the profile): the level shifters lo
 inverters (84 MOS) and got them back (every calibration stop of this round came at a level shifter's slow
 edge without them), the detector's resistor units became one device a resistor, the first r sweep starts
 at the code expected from s (the calibration ends 0.25 ms sooner in simulated time), and the calib deck
-runs the KLU solver (33 against 39 min side by side, and it ran through one of the two runs the default solver stopped); against that, the
+runs the KLU solver (33 against 39 min side by side, it ran through both runs the default solver stopped, but stopped another at ss_cold until the pre-drivers came back); against that, the
 CA's DC servo added devices and two 12 pF integrators, the first window moved to 133 us (after the servo
 settles) and the after-calibration windows to 107 us after done. Both figures are still over the plan
 (20 min a calib run, 30 min for CI): signoff/pending, ci_time.

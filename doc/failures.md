@@ -227,10 +227,11 @@ unrecorded"; the other corners, heavy = 1 and samples 1 and 3 ran through. Both 
 CMP_CLK's logic edge fell, in the same slot phase, while ls_up's output passed 3.05 V. Diagnosis: a rerun
 saving every node from 1.150 ms stopped at the same point; the last accepted steps were 2 ns long with node
 movements of 0.1 V/ns at most, and Newton then failed at every step down to 1e-19 s, with no node named: no
-fast edge, a linear solve that fails. A restart from all node voltages at the last accepted point, the
+fast edge, and Newton failing at every step. A restart from all node voltages at the last accepted point, the
 logic replaced by sources, ran through. Removing comp's tail reset device earlier (its note above) had only
 moved the stop. Tried: 1 TOhm from every node to ground (`rshunt`): the nominal ran through, sample 2 then
-stopped at 1.508 ms. Fix: the calib deck runs the KLU solver: both runs through, the nominal with the same
+stopped at 1.508 ms. Then tried: the KLU solver, kept for its speed but not the fix (a CI run with it stopped at ss_cold, the next
+note): both runs through, the nominal with the same
 codes and figures as with the shunt (offset 47.5 mV, cut 30.07 dB, touch ratio 1.025), 33 min against 39 min
 side by side (scratch copies of the CI decks, tt, heavy = 2).
 
@@ -246,3 +247,10 @@ and comp's clock inverter, on CMP_CLK and PK_SEL) crossed its threshold slowly; 
 the same runs and can't be told apart from it. Fix: the pre-driver inverters are back in ls_up (1 um / 3
 um, sharpening the latch node's edge; 84 MOS more in the channel); ls_up bench at the three corners and the
 crossings: delay 3.2..24.0 ns, edges 3.9..4.9 ns. Run: the CI run of this round (README).
+
+## 2026-12-21, stab_drv and noise: operating points only by the transient fallback
+Symptom: signoff notes at tt and ss_cold (and at the crossings) that an operating point of stab_drv's AC runs
+and of the noise bench's .noise converged only by ngspice's transient fallback; their rows are met. Cause:
+each solves its operating point from scratch with the driver, the CA, its CMFB and the DC servo together.
+Not fixed yet: an AC or .noise analysis can't start from a transient from zero as ca_cm and thd now do; a
+defined start (node sets from a transient operating point) is the next thing to try.
