@@ -1,5 +1,6 @@
 # kumselfcapcal: build, main job and tests.
-#   make            Python packages, gm/ID tables and the logic's simulation image (all that benches need)
+#   make            Python packages, gm/ID tables, the logic's simulation image, and the drawn output stage:
+#                   its GDS (layout/drv_out.py) and extracted netlist (all that benches need)
 #   make calib      the main job: calibration of the whole channel at tt (heavy electrode A), codes,
 #                   offset before and after, and a PNG of the CA output envelope in build/plots/
 #   make check      the tests: pytest, then signoff run on every configuration in signoff/
@@ -12,7 +13,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-all: setup gmid rtl
+all: setup gmid rtl pex
 
 setup: build/.setup
 build/.setup: requirements.txt
@@ -27,6 +28,23 @@ rtl: build/rtl/calib_top.vvp
 build/rtl/calib_top.vvp: rtl/kscc_cal.sv benches/rtl/calib_seq.sv benches/rtl/calib_top.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ -s calib_top $^
+
+# the drawn output stage: GDS from the KLayout script (kit PCells), Magic's extraction by `signoff
+# extract`, and the fingers of each drawn instance merged (kscc/pex.py) into the netlist benches simulate
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+gds: build/gds/drv_out.gds
+build/gds/drv_out.gds: layout/drv_out.py
+	mkdir -p build/gds
+	klayout -zz -r layout/drv_out.py -rd out=$@
+
+pex: build/pex/drv_out.spice
+build/pex/drv_out.spice: build/gds/drv_out.gds kscc/pex.py spice/drv_out.spice signoff/drv_out.toml
+	$(SIGNOFF) extract signoff/drv_out.toml drv_out
+	mkdir -p build/pex
+	$(PYTHON) -m kscc.pex build/extracted/drv_out.spice build/gds/drv_out.segments.json $@
+
+layout-png: build/gds/drv_out.gds
+	klayout -zz -r layout/render.py -rd gds=$< -rd png=doc/drv_out_layout.png -rd width=1600
 
 CALIB_RUN := build/signoff/kumselfcapcal.sim.calib/spec/calib/tt_heavy_1.0
 calib: all
@@ -49,4 +67,4 @@ check: all pytest
 clean:
 	rm -rf build
 
-.PHONY: all setup gmid rtl calib calib-mismatch crossings pytest check clean
+.PHONY: all setup gmid rtl gds pex layout-png calib calib-mismatch crossings pytest check clean

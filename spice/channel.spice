@@ -51,13 +51,12 @@ XLRB3 VDD VDDL VSS LRB3 RB3 RBB3 ls_up
 XLPR  VDD VDDL VSS LPKRST PKRST PKRSTB ls_up
 XLPS  VDD VDDL VSS LPKSEL PKSEL PKSELB ls_up
 XLCC  VDD VDDL VSS LCMPCLK CMPCLK CMPCLKB ls_up
-* estimated wire loads (kit cparasitic), long nets of a first floorplan: driver outputs to the ladders
-* and the CA inputs (about 300 um of Metal2-3), the shared output gates across both output arrays,
-* the CA outputs to the detector, the ladder-to-pad runs
+* estimated wire loads (kit cparasitic), long nets of a first floorplan outside the drawn output stage:
+* driver outputs to the ladders and the CA inputs (about 300 um of Metal2-3), the CA outputs to the
+* detector, the ladder-to-pad runs. The output gates PG/NG across both output arrays are drawn now:
+* their wiring comes with drv_out's extracted netlist.
 XCWXA XA VSS cparasitic c=60f
 XCWXB XB VSS cparasitic c=60f
-XCWPG PG VSS cparasitic c=80f
-XCWNG NG VSS cparasitic c=80f
 XCWOP VOP VSS cparasitic c=40f
 XCWON VON VSS cparasitic c=40f
 XCWPA PAD_A VSS cparasitic c=100f

@@ -23,7 +23,11 @@
 *   alike, not in the unit ratio: a 0.4 uA share of the split, inside the model's extracted ratios.
 * Gate switches: transmission gate to PG (NG), pull-up to VDD (pull-down to VSS); hv, W 1 um, L 0.45 um:
 *   a few kOhm against at most 0.2 pF of gate: a pole near 100 MHz, far above the loop's crossing.
-* Rows: driver_thd, driver_thd_mismatch, driver_stability; model's driver unit ratios and admittances.
+* Rows: driver_thd, driver_thd_mismatch, driver_stability; model's driver unit ratios and admittances;
+*   strength_step and strength_monotonic (signoff/drv_out.toml, on the extracted layout).
+* Drawn by layout/drv_out.py (common centroid, multi-finger segments: the base 80 as 8 x 10 fingers,
+*   groups 16, 8, 4 as 4 segments each, groups 2 and 1 whole). The benches simulate that layout's
+*   extracted netlist (build/pex/drv_out.spice); this file is what LVS compares it with.
 .subckt drv_out VDD VSS PG NG XA XB SA0 SA1 SA2 SA3 SA4 SAB0 SAB1 SAB2 SAB3 SAB4 SB0 SB1 SB2 SB3 SB4
 + SBB0 SBB1 SBB2 SBB3 SBB4
 *

@@ -254,3 +254,13 @@ and of the noise bench's .noise converged only by ngspice's transient fallback; 
 each solves its operating point from scratch with the driver, the CA, its CMFB and the DC servo together.
 Not fixed yet: an AC or .noise analysis can't start from a transient from zero as ca_cm and thd now do; a
 defined start (node sets from a transient operating point) is the next thing to try.
+
+## 2026-12-21, drv_out layout: Magic extracts every finger as its own transistor
+Symptom: the first LVS-matched extraction of the drawn output stage (`signoff extract signoff/drv_out.toml
+drv_out`) held 520 MOS, one per gate finger (444 unit fingers, 16 dummy fingers, 60 switches), against the
+156 drawn instances (88 multi-finger segments, 60 switches, 8 dummies) that the plan counted on (design
+review R18): the channel would have gone from 615 MOS (schematic stage) to 1,051, not to 687. Cause: Magic makes a device of each
+poly crossing of the active; a PCell's fingers are not one device to it. Fix: kscc/pex.py merges the
+fingers of each drawn instance into one device of ng fingers (w, ad, as, pd and ps summed), from the
+instance table that layout/drv_out.py writes beside the GDS; every capacitor and net of Magic's extraction
+stays, and signoff checks the merged netlist (`extracted`) against the schematic. Run: `make pex`.
