@@ -3,7 +3,7 @@
 #                   its GDS (layout/drv_out.py) and extracted netlist (all that benches need)
 #   make calib      the main job: calibration of the whole channel at tt (heavy electrode A), codes,
 #                   offset before and after, and a PNG of the CA output envelope in build/plots/
-#   make check      the tests: pytest, then signoff run on every configuration in signoff/
+#   make check      the tests: pytest, then signoff run on every configuration in signoff/ (side by side)
 #   make calib-mismatch   longer record, not in CI: the whole-channel calibration at tt over 3 fixed-seed
 #                   mismatch samples (HEAVY = 1 or 2 picks the heavy electrode); results in the README
 #   make crossings  longer record, not in CI: each block's shortest bench at the crossings of process,
@@ -61,8 +61,14 @@ crossings: all
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
+# the configurations run side by side (the drawn stage's short runs fill the cores that the channel's
+# six calibration runs leave idle); each one's output is printed whole when all have ended
 check: all pytest
-	@for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit 1; done
+	@mkdir -p build/check; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  ( $(SIGNOFF) run $$c > build/check/$$n.log 2>&1; echo $$? > build/check/$$n.rc ) & done; wait; \
+	rc=0; for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c"; \
+	  cat build/check/$$n.log; r=$$(cat build/check/$$n.rc 2>/dev/null || echo 1); \
+	  echo "== signoff run $$c: exit $$r"; [ "$$r" = 0 ] || rc=1; done; exit $$rc
 
 clean:
 	rm -rf build
