@@ -39,7 +39,7 @@ build/gds/drv_out.gds: layout/drv_out.py
 
 pex: build/pex/drv_out.spice
 build/pex/drv_out.spice: build/gds/drv_out.gds kscc/pex.py spice/drv_out.spice signoff/drv_out.toml
-	$(SIGNOFF) extract signoff/drv_out.toml drv_out
+	$(SIGNOFF) extract signoff/drv_out.toml drv_out -D pex=
 	mkdir -p build/pex
 	$(PYTHON) -m kscc.pex build/extracted/drv_out.spice build/gds/drv_out.segments.json $@
 
