@@ -49,7 +49,7 @@ layout-png: build/gds/drv_out.gds
 CALIB_RUN := build/signoff/kumselfcapcal.sim.calib/spec/calib/tt_heavy_1.0
 calib: all
 	$(SIGNOFF) sim signoff/kumselfcapcal.toml calib --corner tt --at heavy=1
-	$(PYTHON) -m kscc.plots calib $(CALIB_RUN)/calib.dat build/plots/calib_tt.png "calibration at tt, 12 % on electrode A (schematic)"
+	$(PYTHON) -m kscc.plots calib $(CALIB_RUN)/calib.dat build/plots/calib_tt.png "calibration at tt, 12 % on electrode A (drv_out extracted)"
 
 HEAVY ?= 1
 calib-mismatch: all

@@ -24,8 +24,9 @@ drv_step: strength step of the segmented output stage, per code and output, from
 *   0.45 V with output A at codes 7 and up failed gmin and source stepping (at 1 TOhm too) and fell back
 *   to ngspice's transient operating point, which ends after 10 us with the ca servo's integrator
 *   unsettled (VOP - VON 56 mV against 14 mV settled, code 7, tt); with it gmin or source stepping
-*   converges there. At 150 kHz no node of the bench is above about 1 MOhm (1 pF), so 10 GOhm moves r
-*   by about 1e-6 (0.0001 % of the base) against 1 TOhm; 1 GOhm moved it by 1e-5.
+*   converges at every point (no fallback at tt, ss_cold, ff_hot or 5 mismatch samples, schematic
+*   stage; 13..15 min a run alone). At 150 kHz no node of the bench is above about 1 MOhm (1 pF), so 10 GOhm moves r by about
+*   1e-6 (0.0001 % of the base) against 1 TOhm; 1 GOhm moved it by 1e-5.
 * Loads, as in the channel (those that set each output's 150 kHz current and the outputs' common node):
 *   pir_a and pir_b at code 0 (every bypass on) to the pads; panels 280 pF behind 1380 ohm each, both
 *   outputs alike, so that the ratio is the stage's alone; ca with its feedback tied as in the channel
@@ -34,6 +35,13 @@ drv_step: strength step of the segmented output stage, per code and output, from
 *   in parallel; ca's and drv_ota's IB from bias. Code bits through 1 kOhm from DC sources (3.3 V levels
 *   as from ls_up; SAk and SABk complementary), set by alter.
 * Corner parameters: {vdd} (supply, through 1 ohm, and the code bits' high level).
+
+* the loads and the first stage, from their schematics (the fixture of this bench; drv_out alone is the
+* configuration's cell, simulated from its extracted layout)
+.include ../spice/bias.spice
+.include ../spice/drv_ota.spice
+.include ../spice/pir.spice
+.include ../spice/ca.spice
 
 * supply and reference
 VSUP vsup 0 {vdd}

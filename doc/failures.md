@@ -264,3 +264,11 @@ poly crossing of the active; a PCell's fingers are not one device to it. Fix: ks
 fingers of each drawn instance into one device of ng fingers (w, ad, as, pd and ps summed), from the
 instance table that layout/drv_out.py writes beside the GDS; every capacitor and net of Magic's extraction
 stays, and signoff checks the merged netlist (`extracted`) against the schematic. Run: `make pex`.
+
+## 2026-12-21, make pex: the extraction asked for the netlist it makes
+Symptom: the first CI run of the drawn stage (commit f25c6ed, clean clone) stopped after the GDS: `signoff
+extract signoff/drv_out.toml drv_out` failed with "extracted of drv_out: there is no file
+build/pex/drv_out.spice", the netlist that kscc/pex.py writes from that extraction. Cause: the
+configuration names the merged netlist as drv_out's `extracted`, and the extraction reads the whole
+configuration first. Fix: the path is a variable of the configuration ([vars] pex), which `make pex` sets
+empty (`-D pex=`) for Magic's extraction. Run: the CI run of commit 70fccaf (README).
