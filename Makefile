@@ -1,19 +1,32 @@
 # kumselfcapcal: build, main job and tests.
 #   make            Python packages, gm/ID tables, the logic's simulation image, and the drawn output stage:
-#                   its GDS (layout/drv_out.py) and extracted netlist (all that benches need)
-#   make calib      the main job: calibration of the whole channel at tt (heavy electrode A), codes,
-#                   offset before and after, and a PNG of the CA output envelope in build/plots/
+#                   its GDS (layout/drv_out.py) and extracted netlist, and the model's modules (all that
+#                   benches need)
+#   make model      the channel's Verilog-A model: build/model/NAME.osdi from each model/NAME.va (OpenVAF)
+#   make calib      the main job, in about 3 minutes: the model's parameters from block simulations at tt
+#                   (the `model` bench's first part), then the model channel calibrating with the product
+#                   logic in d_cosim, 12 % on electrode A: codes, offset before and after, cut, and a PNG
+#                   of the calibration in build/plots/calib_model_tt.png
+#   make calib-tr   the same calibration on transistors (drv_out extracted, the rest schematic; about
+#                   50 minutes on one core): prints the simulated time and the codes at every code change
+#                   while it runs, then the figures, and build/plots/calib_tt.png
 #   make check      the tests: pytest, then signoff run on every configuration in signoff/ (side by side)
 #   make calib-mismatch   longer record, not in CI: the whole-channel calibration at tt over 3 fixed-seed
 #                   mismatch samples (HEAVY = 1 or 2 picks the heavy electrode); results in the README
 #   make crossings  longer record, not in CI: each block's shortest bench at the crossings of process,
 #                   supply, temperature and passives (crossings/); results in doc/crossings.md
+#   make model-records   longer record, not in CI, on the model: the extraction bench `model` at tt, then
+#                   calibration over mismatch 0..12 % on either side and Rp 1000..1800 ohm, and the touch
+#                   response over codes (kscc/records.py) with its parameters; results in
+#                   doc/model_records.md and its two plots, one row a run in build/records/records.csv
+#   make model-records-nominal   the same records on the hand-written nominal parameters
+#                   (tests/cases/model/params_nominal.spice), all in build/records-nominal/ (doc/ untouched)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-all: setup gmid rtl pex
+all: setup gmid rtl pex model
 
 setup: build/.setup
 build/.setup: requirements.txt
@@ -28,6 +41,13 @@ rtl: build/rtl/calib_top.vvp
 build/rtl/calib_top.vvp: rtl/kscc_cal.sv benches/rtl/calib_seq.sv benches/rtl/calib_top.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ -s calib_top $^
+
+# the channel's model: one OpenVAF-compiled module a file (benches/model/*.sp load them with pre_osdi)
+MODEL_VA := $(wildcard model/*.va)
+model: $(MODEL_VA:model/%.va=build/model/%.osdi)
+build/model/%.osdi: model/%.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # the drawn output stage: GDS from the KLayout script (kit PCells), Magic's extraction by `signoff
 # extract`, and the fingers of each drawn instance merged (kscc/pex.py) into the netlist benches simulate
@@ -46,9 +66,14 @@ build/pex/drv_out.spice: build/gds/drv_out.gds kscc/pex.py spice/drv_out.spice s
 layout-png: build/gds/drv_out.gds
 	klayout -zz -r layout/render.py -rd gds=$< -rd png=doc/drv_out_layout.png -rd width=1600
 
-CALIB_RUN := build/signoff/kumselfcapcal.sim.calib/spec/calib/tt_heavy_1.0
+MODEL_RUN := build/signoff/kumselfcapcal.sim.model/spec/model/tt
 calib: all
-	$(SIGNOFF) sim signoff/kumselfcapcal.toml calib --corner tt --at heavy=1
+	$(SIGNOFF) sim signoff/kumselfcapcal.toml model --corner tt -D model_parts=calib
+	$(PYTHON) -m kscc.plots calib $(MODEL_RUN)/cal_a/calib.dat build/plots/calib_model_tt.png "model calibration at tt, 12 % on electrode A (parameters from block simulations at tt)"
+
+CALIB_RUN := build/signoff/kumselfcapcal.sim.calib/spec/calib/tt_heavy_1.0
+calib-tr: all
+	$(PYTHON) -m kscc.progress $(CALIB_RUN)/run.log -- $(SIGNOFF) sim signoff/kumselfcapcal.toml calib --corner tt --at heavy=1
 	$(PYTHON) -m kscc.plots calib $(CALIB_RUN)/calib.dat build/plots/calib_tt.png "calibration at tt, 12 % on electrode A (drv_out extracted)"
 
 HEAVY ?= 1
@@ -58,14 +83,29 @@ calib-mismatch: all
 crossings: all
 	$(SIGNOFF) run crossings/kumselfcapcal_crossings.toml --only spec
 
+# the model's long records (kscc/records.py: at most 4 ngspice runs at once); the parameters come from the
+# extraction bench's run folder at tt
+MODEL_PARAMS := $(MODEL_RUN)/model_params.spice
+model-records: all
+	$(SIGNOFF) sim signoff/kumselfcapcal.toml model --corner tt -D model_parts=calib
+	$(PYTHON) -m kscc.records $(MODEL_PARAMS) build/records
+
+model-records-nominal: setup rtl model
+	$(PYTHON) -m kscc.records tests/cases/model/params_nominal.spice build/records-nominal --doc build/records-nominal
+
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-# the configurations run side by side (the drawn stage's short runs fill the cores that the channel's
-# six calibration runs leave idle); each one's output is printed whole when all have ended
+# the configurations run side by side, each on its share of the 8 cores (signoff's -j: simulations at
+# once), so that no calibration run waits for a core: the channel's six calibration runs (about 50 min of
+# CPU each) on 6, the drawn stage's eight strength-step runs (about 20 min each) on 3; each one's output
+# is printed whole when all have ended
+JOBS_kumselfcapcal := 6
+JOBS_drv_out := 3
 check: all pytest
 	@mkdir -p build/check; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
-	  ( $(SIGNOFF) run $$c > build/check/$$n.log 2>&1; echo $$? > build/check/$$n.rc ) & done; wait; \
+	  case $$n in kumselfcapcal) j=$(JOBS_kumselfcapcal);; drv_out) j=$(JOBS_drv_out);; *) j=2;; esac; \
+	  ( $(SIGNOFF) run -j $$j $$c > build/check/$$n.log 2>&1; echo $$? > build/check/$$n.rc ) & done; wait; \
 	rc=0; for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c"; \
 	  cat build/check/$$n.log; r=$$(cat build/check/$$n.rc 2>/dev/null || echo 1); \
 	  echo "== signoff run $$c: exit $$r"; [ "$$r" = 0 ] || rc=1; done; exit $$rc
@@ -73,4 +113,5 @@ check: all pytest
 clean:
 	rm -rf build
 
-.PHONY: all setup gmid rtl gds pex layout-png calib calib-mismatch crossings pytest check clean
+.PHONY: all setup gmid rtl model gds pex layout-png calib calib-tr calib-mismatch crossings model-records \
+	model-records-nominal pytest check clean

@@ -63,8 +63,6 @@ XOUT VDD VSS PG NG XA XB SLO SLO SLO SLO SLO SHI SHI SHI SHI SHI SLO SLO SLO SLO
 VSHI shis 0 {vdd}
 RSHI shis SHI 1k
 RSLO SLO VSS 1k
-XCWPG PG VSS cparasitic c=80f
-XCWNG NG VSS cparasitic c=80f
 * charge amplifier, closed as in the channel; 0 V sources at its output pins (VMOP, VMON: output
 * currents) and in the feedback far ends (VIA, VIB); all four set only for the gm sweeps
 XCA VDDM VSS XA XB VOPI VONI VCM IB_CA FA FB CMC CMC ca

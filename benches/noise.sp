@@ -43,8 +43,6 @@ RLOB los lob 1k
 * wire-load estimates as in the channel
 XCWXA XA 0 cparasitic c=60f
 XCWXB XB 0 cparasitic c=60f
-XCWPG PG 0 cparasitic c=80f
-XCWNG NG 0 cparasitic c=80f
 XCWOP VOP 0 cparasitic c=40f
 XCWON VON 0 cparasitic c=40f
 XCWPA PAD_A 0 cparasitic c=100f

@@ -29,10 +29,12 @@ stab_ca: charge-amplifier differential loop gain and phase margin with the panel
 * A measure that fails leaves pm_deg = -819 (its start value), which fails the row.
 * Measures write to /dev/null so that only the echo lines print figures; the case lines echo the
 * crossover and the input CM reached ((XA + XB)/2 at the walk's last point) as text.
-* Convergence: ngspice option rshunt=1e12 (set in .control) puts 1 TOhm from every node to ground, so that
+* Convergence: ngspice option rshunt=1e11 (set in .control) puts 100 GOhm from every node to ground, so that
 * magdet's hold nodes (capacitors behind open switches) have a DC path; without it the cold operating
-* point fell back to a transient one that failed at some levels. 1 TOhm against the loops' impedances
-* (at most a few MOhm) moves no figure printed here.
+* point fell back to a transient one that failed at some levels. With drv_out's extracted netlist 1 TOhm
+* was not enough at tt, VDRV 0.45 V: the AC's own operating point fell back to a transient one, which left
+* the CA railed (the servo's 1 uF freeze does not settle in it) and the measures empty (doc/failures.md).
+* 100 GOhm against the loops' impedances (at most a few MOhm) moves no figure printed here.
 * Corner parameters used: {vdd}.
 VDD vdd0 0 {vdd}
 RVDD vdd0 VDD 0.5
@@ -51,8 +53,6 @@ XOUT VDD VSS PG NG XA XB SLO SLO SLO SLO SLO SHI SHI SHI SHI SHI SLO SLO SLO SLO
 VSHI shis 0 {vdd}
 RSHI shis SHI 1k
 RSLO SLO VSS 1k
-XCWPG PG VSS cparasitic c=80f
-XCWNG NG VSS cparasitic c=80f
 * device under test; the CM loop closed (CMO = CMI), the differential loop broken at FA/FB
 XAMP VDD VSS XA XB VOP VON VCM IB_CA FA FB CMC CMC NC PC ca_amp
 * the ca's DC servo, as inside ca; its integrator node SV frozen for AC by 1 uF (open at DC)
@@ -96,7 +96,7 @@ RPB PAD_B EB 1380
 CPB EB VSS 280p
 .control
 set num_threads=1
-option rshunt=1e12
+option rshunt=1e11
 save FA FB VON VOP XA XB VIA#branch VIB#branch
 op
 let vdd_v = @VDD[dc]

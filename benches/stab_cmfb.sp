@@ -46,8 +46,6 @@ XOUT VDD VSS PG NG XA XB SLO SLO SLO SLO SLO SHI SHI SHI SHI SHI SLO SLO SLO SLO
 VSHI shis 0 {vdd}
 RSHI shis SHI 1k
 RSLO SLO VSS 1k
-XCWPG PG VSS cparasitic c=80f
-XCWNG NG VSS cparasitic c=80f
 * device under test; the differential loop closed (FA = VON, FB = VOP), the CM loop broken at CMO/CMI
 XCA VDD VSS XA XB VOP VON VCM IB_CA VON VOP CMO CMI ca
 VINJ CMO CMI DC 0 AC 1

@@ -35,9 +35,13 @@ stab_servo: the charge amplifier's differential DC servo: loop gain, phase margi
 * Each AC run and the first point of each DC sweep solve their operating point from scratch (ngspice).
 * A measure that fails leaves its start value (pm_deg -819, lg_dc 0, z150_pct 100, settle_us 1e6), which
 * fails its row. Measures write to /dev/null so that only the echo lines print figures.
-* ngspice option rshunt=1e12 (set in .control) puts 1 TOhm from every node to ground (magdet's hold nodes,
-* capacitors behind open switches); against the loop's impedances (the integrator node's, about 0.4 GOhm,
-* the highest) it moves lg_dc by under 0.5 % and no other figure.
+* ngspice option rshunt=1e11 (set in .control) puts 100 GOhm from every node to ground (magdet's hold nodes,
+* capacitors behind open switches); with drv_out's extracted netlist 1 TOhm left the cold operating point at
+* tt, VDRV 0.45 V to a transient fallback that railed the CA (doc/failures.md). Against the loop's
+* impedances (the integrator node's, about 0.4 GOhm, the highest) it moves lg_dc by -2.1 % (307.5 against
+* 314.1 with 1 TOhm at VDRV 1.65 V, tt) and no other figure by more than 0.1 % (range_ua, pm_deg, settle_us
+* read there: 9.9145 against 9.9155 uA, 80.80 deg both, 88.02 against 88.03 us; `signoff sim
+* signoff/kumselfcapcal.toml stab_servo --corner tt`, against the CI run of commit 3cbe792).
 * Corner parameters used: {vdd}.
 VDD vdd0 0 DC {vdd} PWL(0 0 5u {vdd})
 RVDD vdd0 VDD 0.5
@@ -56,8 +60,6 @@ XOUT VDD VSS PG NG XA XB SLO SLO SLO SLO SLO SHI SHI SHI SHI SHI SLO SLO SLO SLO
 VSHI shis 0 DC {vdd} PWL(0 0 5u {vdd})
 RSHI shis SHI 1k
 RSLO SLO VSS 1k
-XCWPG PG VSS cparasitic c=80f
-XCWNG NG VSS cparasitic c=80f
 * device under test: the ca's amplifier with its loops closed as in the channel, and its DC servo with the
 * loop broken at the integrator node (VINJ, IINJ); the servo's outputs through the meters VMA, VMB
 XAMP VDD VSS XA XB VOP VON VCM IB_CA VON VOP CMC CMC NC PC ca_amp
@@ -94,7 +96,7 @@ RPB PAD_B EB 1380
 CPB EB VSS 280p
 .control
 set num_threads=1
-option rshunt=1e12
+option rshunt=1e11
 save SO SI VOP VON XA XB VINJ#branch VMA#branch VMB#branch
 foreach cm 1.65 0.45 2.85
   alter VDRVS dc = $cm

@@ -2,6 +2,7 @@
 
     python3 -m kscc.post thd     # thd.dat:   v(xa) v(xb) v(vop) v(von)
     python3 -m kscc.post calib   # calib.dat: see CALIB_COLUMNS (at the simulator's time points)
+    python3 -m kscc.post fixed   # fixed.dat: v(vdrv) v(vop)-v(von), the model at fixed codes
 
 Figures are printed as `name = number` in the unit of their row. A missing or garbled record, a window
 that never opened, or a run that never finished exits non-zero with a message: it is never a figure.
@@ -90,7 +91,8 @@ def windows(t, win, shortest=1e-6):
     return spans
 
 
-def post_calib(folder: Path):
+def calib_figures(folder: Path):
+    """The calibration bench's figures from calib.dat in folder, as a dict in the units post_calib prints."""
     t, c = read_wrdata(folder / "calib.dat", CALIB_COLUMNS, resample=CALIB_STEP,
                        held=("win", "sa", "sb", "ra", "rb"))
     spans = windows(t, c["win"])
@@ -105,25 +107,46 @@ def post_calib(folder: Path):
     done = np.flatnonzero(c["done"] > LOGIC_THRESHOLD)
     if not rst.size or not done.size:
         raise ValueError("calib.dat: reset never released or done never rose")
-    emit("offset_before_v", before)
-    emit("offset_peak_v", after)
-    emit("cut_db", 20 * np.log10(before / after))
-    emit("touch_ref_mv", touch_ref * 1e3)
-    emit("touch_after_mv", touch_after * 1e3)
-    emit("touch_ratio", touch_after / touch_ref)
-    emit("cal_time_ms", (t[done[0]] - t[rst[0]]) * 1e3)
+    figs = {"offset_before_v": before, "offset_peak_v": after, "cut_db": 20 * np.log10(before / after),
+            "touch_ref_mv": touch_ref * 1e3, "touch_after_mv": touch_after * 1e3,
+            "touch_ratio": touch_after / touch_ref, "cal_time_ms": (t[done[0]] - t[rst[0]]) * 1e3}
     for name in ("sa", "sb", "ra", "rb"):
-        emit("code_" + name, int(round(c[name][-1])), "{:d}")
+        figs["code_" + name] = int(round(c[name][-1]))
+    return figs
+
+
+def post_calib(folder: Path):
+    for name, value in calib_figures(folder).items():
+        emit(name, value, "{:d}" if name.startswith("code_") else "{:.6g}")
+
+
+FIXED_PERIODS = 2  # whole drive periods at the end of fixed.dat that the amplitude is taken over
+
+
+def fixed_amplitude(folder: Path, periods=FIXED_PERIODS):
+    """The channel at fixed codes (benches/model/fixed.sp, the model; benches/model/fixed_tr.sp, the
+    transistors): the 150 kHz amplitude (peak) of VOP - VON over the record's last whole drive periods,
+    whole-period I/Q against VDRV."""
+    t, c = read_wrdata(folder / "fixed.dat", ["vdrv", "vd"], resample=CALIB_STEP)
+    t1 = t[-1] + CALIB_STEP
+    t0 = t1 - periods / measure.F_DRIVE
+    if t0 < t[0]:
+        raise ValueError(f"fixed.dat holds under {periods} periods")
+    return abs(measure.phasor(t, c["vd"], c["vdrv"], t0, t1))
+
+
+def post_fixed(folder: Path):
+    emit("amp_v", fixed_amplitude(folder))
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in ("thd", "calib"):
-        print("usage: python3 -m kscc.post thd|calib", file=sys.stderr)
+    if len(argv) != 1 or argv[0] not in ("thd", "calib", "fixed"):
+        print("usage: python3 -m kscc.post thd|calib|fixed", file=sys.stderr)
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        {"thd": post_thd, "calib": post_calib}[argv[0]](folder)
+        {"thd": post_thd, "calib": post_calib, "fixed": post_fixed}[argv[0]](folder)
     except ValueError as e:
         print(f"post {argv[0]}: {e}", file=sys.stderr)
         return 1

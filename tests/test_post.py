@@ -89,10 +89,47 @@ def test_calib_post_without_done_fails(tmp_path):
         post.post_calib(tmp_path)
 
 
+def fixed_record(periods=9, amp=1.31, early=0.8, n=64):
+    """A fixed-code record as ngspice writes it from a start at zero: its first point at 1 ns, time points
+    not uniform (about 100 ns apart), the drive from t = 0; VOP - VON steps from `early` to `amp` a quarter
+    period before the last two periods and carries a DC offset and a third harmonic that must not count."""
+    t = np.arange(periods * n + 1) / (n * F)
+    t = t + np.where(np.arange(t.size) % 2, 0.2, -0.2) / (n * F)
+    t[0], t[-1] = 1e-9, periods / F
+    vdrv = 1.65 + 1.2 * np.sin(W * t)
+    a = np.where(t < (periods - 2.25) / F, early, amp)
+    vd = -0.013 + a * np.sin(W * t + 2.1) + 0.05 * np.sin(3 * W * t)
+    return t, [vdrv, vd]
+
+
+def test_fixed_post_known_answer(tmp_path, capsys, monkeypatch):
+    t, cols = fixed_record()
+    write_wrdata(tmp_path / "fixed.dat", t, cols)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["fixed"]) == 0
+    f = figures(capsys.readouterr().out)
+    assert list(f) == ["amp_v"]
+    # linear resampling of points 1/64 period apart onto 50 ns, then onto 256 a period
+    assert f["amp_v"][0] == pytest.approx(1.31, rel=2e-3)
+
+
+def test_fixed_post_short_or_garbled_record_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    t, cols = fixed_record(periods=1)
+    write_wrdata(tmp_path / "fixed.dat", t, cols)
+    assert post.main(["fixed"]) == 1
+    (tmp_path / "fixed.dat").write_text("0 1.65 0 0.1\n1e-7 1.7 1e-7 nan-ish\n" * 20)
+    assert post.main(["fixed"]) == 1
+    t, cols = fixed_record()
+    write_wrdata(tmp_path / "fixed.dat", t, cols[:1])  # one vector where two were written
+    assert post.main(["fixed"]) == 1
+
+
 def test_missing_record_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["thd"]) == 1
     assert post.main(["calib"]) == 1
+    assert post.main(["fixed"]) == 1
 
 
 def test_garbled_record_fails(tmp_path, monkeypatch):

@@ -21,4 +21,12 @@ module calib_top (
 );
   kscc_cal cal (.clk, .rst_n, .cmp, .s_a, .s_b, .r_a, .r_b, .pk_rst, .pk_sel, .cmp_clk, .done);
   calib_seq seq (.clk, .done, .rst_n, .mis_on, .touch_on, .win, .fin);
+
+  // progress in the run's log (`make calib-tr` prints these lines while the run goes on): the simulated
+  // time and the codes whenever a code or done changes; no effect on the logic or the record
+  always @(s_a, s_b, r_a, r_b, done) begin
+    $display("kscc_cal: %0.3f ms: s_a %0d, s_b %0d, r_a %0d, r_b %0d, done %0d",
+             $realtime / 1.0e6, s_a, s_b, r_a, r_b, done);
+    $fflush;
+  end
 endmodule

@@ -272,3 +272,90 @@ build/pex/drv_out.spice", the netlist that kscc/pex.py writes from that extracti
 configuration names the merged netlist as drv_out's `extracted`, and the extraction reads the whole
 configuration first. Fix: the path is a variable of the configuration ([vars] pex), which `make pex` sets
 empty (`-D pex=`) for Magic's extraction. Run: the CI run of commit 70fccaf (README).
+
+## 2026-12-21, drv_out configuration: the row judged on no extracted netlist
+Symptom: the CI run of commit 70fccaf passed drv_out's DRC, LVS, extraction and the layout fault, and
+failed spec: "strength_step: bias, drv_ota, pir, ca has no layout yet; not measured"; the schematic
+stand-in runs then hit the 30-minute time-out (fourteen ngspice runs on 8 cores). Cause: the bench's loads
+were listed as cells of the kind-analog configuration with no layout, and such a configuration judges a row
+only where every cell of its bench is extracted. Fix: the loads are the deck's fixture (it includes their
+schematics), drv_out is the configuration's one cell, and the bench may take 90 minutes. A cut-down copy of
+the bench (VDRV 1.65 V, codes 0..2) then read "met ... Extracted netlists". Run: the CI run of commit
+3cbe792 (README).
+
+## 2026-12-21, model parameters (param_ca): the output limit swept by an input current
+Symptom: the first deck for ca_vsat swept a differential DC current into XA/XB (±40 µA, 2 µA steps) with
+the ca in its loops, as the channel holds it: 53 s for the sweep alone, three gmin-stepping restarts at
+the knee (VID jumped from 13 mV to 170 mV between two points once the output clipped at 3.21 V), and past
+the limit XA and XB were driven a volt and more apart (tt, scratch run). Cause: beyond its limit the
+amplifier no longer holds its inputs; the current then has no path but the feedback resistors, so the
+sweep walks the input nodes far off their common mode. Fix: param_ca.sp forces its inputs (1 F for AC,
+and for the DC sweep the DC sources through 1 mOhm) and sweeps VID over ±30 mV: the whole deck 13 s at
+tt, and A(f), the networks and the servo read at the same pins. Run: `python3 -m kscc.modelfit` at tt.
+
+## 2026-12-21, model parameters (param_comp): a staircase of strobes was slow and fuzzy at its flip
+Symptom: 61 strobes of a rising HA - HB (0.1 mV a step) in one run took 70 s of CPU (about 400 time points
+a strobe) and read 1 at -0.11 mV, 0 at -0.01 mV, 1 from +0.09 mV on (tt, scratch run). Cause: each strobe
+costs its regeneration and reset edges whatever the step between them; and 0.1 mV is close to ngspice's
+own resolution of a node near 0.6 V (reltol 1e-4). Fix: a bisection limited by count, one fresh strobe a
+run (the bracket ±4 mV, then 8 halvings): 10 runs in 15 s of CPU, the offset -0.14 mV to 16 µV, and the
+fit raises if a decision 1 ever lies below a decision 0. Run: `python3 -m kscc.modelfit` at tt.
+
+## 2026-12-21, model parameters (param_drv): one output's conductance read against the other's
+Symptom: with XA and XB driven ±0.5 V at 150 kHz (codes 0), output A read 21.4 µS and output B -9.6 µS as
+the real part of (current into the drain)/(drain voltage); the schematic stage gives 5.90 µS on each (tt,
+scratch runs of param_drv.sp). Cause: with the extracted stage PG and NG move 9.3 and 6.0 mV under the
+differential drive (the drawn wiring couples them to XA and XB unequally) and push both outputs alike.
+Fix: drv_go is the real part of -(i_A - i_B)/(v_XA - v_XB): 5.90 µS from the extracted stage, as the
+schematic's. The coupling itself is not in the model.
+
+## 2026-12-21, model records: the touch over codes read up to 8 % off at scattered codes
+Symptom: the first `make model-records-nominal` (nominal parameters, model) gave a touch map with isolated
+points 5 to 10 % off their neighbours (s_a 22, r_b 0: 0.787 between 0.88 and 0.89), where the offset at
+the code is 1 to 2 V. Cause: the response is the difference of two runs of benches/model/fixed.sp whose
+100 ns time points fall at different phases of the drive; linear resampling onto the 50 ns grid has a gain
+error of 1.1e-3 to 1.7e-3 that depends on that phase, up to 1 mV on a 2 V offset against a 1.8 mV touch.
+After a cubic resampling one point still read 7 % off: the run's last step, 0.1 ns long, made the cubic
+through it a derivative of the solver's noise. Fix: kscc/records.py resamples those records by 4-point
+(cubic) interpolation over time points at least 20 ns apart. Run: `make model-records-nominal`; the
+largest deviation of a point from the mean of its r_b neighbours, 0.063 with the cubic resampling alone,
+is 0.015 (at s_a 30, r_b 2, where the offset without touch is over 3 V).
+
+## 2026-12-21, fixed_tr bench: no operating point at ss_cold and ff_hot
+Symptom: started from its operating point (no uic, no supply ramp), the fixed-code bench ran at tt only
+(after dynamic gmin stepping): at ss_cold gmin, true gmin and source stepping and ngspice's transient
+fallback failed ("timestep too small", no record); at ff_hot the transient fallback left the CA's DC servo
+0.5 V off, the period amplitude still moving 0.04 % a period after 12 periods. Cause: not isolated; the
+singular-matrix warnings sat in magdet (its difference amplifiers, holds and follower node behind open
+switches, and its latch), as in the power bench's note. Nodesets on the latch, the holds, XA, XB, VOP and
+VON, rshunt 1 TOhm, the default solver, or the ss models at 27 C and 3.3 V did not clear it. Fix: the
+start from zero with 5 us supply ramps (uic), as calib starts; 9 periods then give the amplitude within
+-0.36, -0.44, -0.20 % of 24-period runs at tt, ss_cold, ff_hot. Run: benches/model/fixed_tr.sp at the three
+corners, run decks made by hand from the corner headers and the model bench's leaf cells (extracted
+drv_out), about 105 s each on one core.
+
+## 2026-12-21, model fault: two ladder bit lines swapped moved the model's cut by under 2 dB
+Symptom: with the steps of bits 0 and 1 exchanged in the model's parameters (the slip "two bit lines
+swapped in pir"), the model channel calibrated to 30.0 dB with the 12 % on A and 31.8 dB on B, against
+31.8 dB without it; bits 1 and 2 exchanged: 30.0 dB on both sides; bits 0 and 3: 30.0 and 16.5 dB; bits 1
+and 3: 31.8 and 18.9 dB (nominal parameters, tests/cases/model/params_nominal.spice, scratch runs of
+benches/model/channel.sp). Cause: the r sweep starts at the code expected from s (min(s, 15) = 9 here), not
+at 0, and a swap of two low bits leaves a code within one step of 200 ohm next to that start: the sweep
+finds it, and the lattice is only permuted. Fix: the planted fault inverts bit 3 (its bypass gates on the
+complement pair the wrong way round: tests/faults/pir_msb_inverted.patch), so R(code) falls by 160 ohm from
+code 7 to 8: in the same scratch runs with bit 3 inverted in the parameters the calibration ended at s 8,
+r 7 (440 ohm, where code 10 gives 340 ohm without the slip) and 16.6 dB on both sides, the row's limit
+being 20 dB.
+
+## 2026-12-21, stab_ca and stab_servo at tt: no operating point at VDRV 0.45 V with the extracted stage
+Symptom: the CI run of commit 3cbe792 (drv_out extracted in every bench that holds it) failed ca_stability,
+ca_loop_gain and the five servo rows at tt only: at VDRV 0.45 V the measures found nothing (pm_deg -819,
+lg150 0.03; the servo bench reached an input CM of 8 mV). The DC walk from 1.65 V reached 0.45 V, but each
+AC run solves its own operating point from scratch: gmin and source stepping failed, and ngspice's
+transient fallback "finished successfully" with VOP at 3.26 V and VON at 0.06 V (the stab_ca bench freezes
+the servo's integrator by 1 uF, which a 10 us transient does not settle). Cause: convergence, not the
+circuit: the same point converged at ss_cold and ff_hot, and with the schematic stage at all three. Fix:
+rshunt 100 GOhm (1e11) in both benches in place of 1 TOhm: the cold operating point then converges by
+source stepping to XA = XB = 0.450 V, VOP, VON 1.64 V (scratch operating points at tt, 0.45 V, of the stab_ca
+deck: 1e10 and 1e11 converged; 1e12 with itl1 2000, gmin 1e-13, 200 gmin and source steps, or KLU did not).
+Run: `signoff sim signoff/kumselfcapcal.toml stab_ca stab_servo --corner tt`.
