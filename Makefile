@@ -67,8 +67,10 @@ layout-png: build/gds/drv_out.gds
 	klayout -zz -r layout/render.py -rd gds=$< -rd png=doc/drv_out_layout.png -rd width=1600
 
 MODEL_RUN := build/signoff/kumselfcapcal.sim.model/spec/model/tt
+# (signoff sim exits 1 here, since model_agree is not measured in this part of the bench: its figures are
+# printed all the same, and the plot's step fails if the calibration's record is missing)
 calib: all
-	$(SIGNOFF) sim signoff/kumselfcapcal.toml model --corner tt -D model_parts=calib
+	-$(SIGNOFF) sim signoff/kumselfcapcal.toml model --corner tt -D model_parts=calib
 	$(PYTHON) -m kscc.plots calib $(MODEL_RUN)/cal_a/calib.dat build/plots/calib_model_tt.png "model calibration at tt, 12 % on electrode A (parameters from block simulations at tt)"
 
 CALIB_RUN := build/signoff/kumselfcapcal.sim.calib/spec/calib/tt_heavy_1.0
@@ -84,10 +86,11 @@ crossings: all
 	$(SIGNOFF) run crossings/kumselfcapcal_crossings.toml --only spec
 
 # the model's long records (kscc/records.py: at most 4 ngspice runs at once); the parameters come from the
-# extraction bench's run folder at tt
+# extraction bench's run folder at tt (signoff sim exits 1 as for `make calib`; kscc.records fails if the
+# parameter file is missing)
 MODEL_PARAMS := $(MODEL_RUN)/model_params.spice
 model-records: all
-	$(SIGNOFF) sim signoff/kumselfcapcal.toml model --corner tt -D model_parts=calib
+	-$(SIGNOFF) sim signoff/kumselfcapcal.toml model --corner tt -D model_parts=calib
 	$(PYTHON) -m kscc.records $(MODEL_PARAMS) build/records
 
 model-records-nominal: setup rtl model

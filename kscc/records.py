@@ -370,8 +370,9 @@ def git_state():
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                               text=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True,
-                               text=True).stdout.strip()
+        # tracked files only: this run's own outputs (doc/model_records*) are untracked until committed
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True).stdout.strip()
         return head + (" with uncommitted changes" if dirty else "") if head else "unknown commit"
     except OSError:
         return "unknown commit"
