@@ -9,7 +9,11 @@ reading of the plan (three cases); a review of the first cut's netlists, benches
 reading of the first cut's netlists (R23..R29).
 
 All figures are schematic simulations (ngspice 45, the kit's models, junction areas and estimated wire
-loads), none from an extracted layout or the model. "CI run" is ``signoff run signoff/kumselfcapcal.toml``
+loads), except those that name the drawn output stage drv_out or the model: from the CI run of commit
+3cbe792 on, every bench that holds drv_out simulates its extracted layout (Magic, capacitance only, each
+drawn instance's fingers merged into one device) with the other blocks as schematics; "drv_out run" is
+``signoff run signoff/drv_out.toml``; figures of the model come from the Verilog-A model (the bench
+``model``, its parameters from that corner's block simulations). "CI run" is ``signoff run signoff/kumselfcapcal.toml``
 as ``.ci/run`` calls it (``make check``), at the corners the row names; "sim" is
 ``signoff sim signoff/kumselfcapcal.toml BENCH --corner CORNER``. Severity: serious (a row or the
 function fails, or the plan can't be met), moderate (a figure is wrong or a margin is gone), minor.
@@ -37,7 +41,7 @@ function fails, or the plan can't be met), moderate (a figure is wrong or a marg
      - The feedback networks draw 23 uA peak of CM current that the driver splits in its unit ratio: a model on the paper's equation 1 is 15..18 % off
      - serious
      - Driver budget 334 uA a side; CA output branches >= 60 uA; CMFB holds the output CM ripple <= 20 mV; the model's driver splits all its current
-     - ca_cm: own row ca_cm_ripple (7.8..8.7 mV); model_agree comes with the model (pending)
+     - ca_cm: own row ca_cm_ripple (7.8..8.7 mV); model_agree at s_a = 16, r_b = 8, 12 % on A: 1.26, 1.35, 1.77 % at tt, ss_cold, ff_hot (the model 1.291, 1.181, 1.410 V against the transistors 1.308, 1.197, 1.436 V; CI run of commit 0750853), against the 15 % of the row
    * - R4
      - A touch taken as a difference of amplitudes reads -0.89 of the reference at codes (9, 9)
      - serious
@@ -122,12 +126,12 @@ function fails, or the plan can't be met), moderate (a figure is wrong or a marg
      - The end of calibration is limited by the detector near its floor (codes toggle between neighbours)
      - observation
      - The model keeps the detector's floor, slope and the comparator's offset
-     - model_agree and the model's codes against the transistors' come with the model (pending model)
+     - model bench: the floor (0.536 V at tt), the slope (0.49 over 0.05..0.2 V) and the comparator's offset (-0.14 mV) are the extracted ones; at tt the model ends at codes 9 0 0 9 and 0 9 9 0 against the transistors' 9 0 0 10 and 0 9 10 0, its residual 42 mV against 48 mV and its cut 31.2 dB against 29.9..30.1 dB (CI run of commit 0750853); at ff_hot it reads 4.2 dB better than the transistors (README, Channel model)
    * - R18
      - One PCell instance a unit would double the simulated transistors of the drawn stage
      - serious
-     - Multi-finger segments, strength step from operating point and AC runs, one extracted calib timed first
-     - later work: the drawn output stage (pending drv_out_layout)
+     - Multi-finger segments (layout/drv_out.py): 88 unit segments, 60 switches, 8 dummies, 156 MOS. Magic extracts one device a finger (520), so kscc/pex.py merges each drawn instance's fingers into one device of ng fingers, every capacitor kept (doc/failures.md). Strength step from 189 operating points and AC runs a corner (benches/drv_step.sp), no transient
+     - one calib at tt on the extracted stage before the style was frozen (sim): 50 min 52 s, 50 min of CPU with eight runs on the 8 cores, against 41..44 min for the schematic stage in the CI run of c7d3b36; the channel holds 687 MOS against 615; in the CI run of commit 0750853, with the channel's configuration on 6 cores and the drawn stage's on 3, the six calib runs took about 57..69 min of CPU each and the whole CI 1 h 31 min 30 s (the model bench and its fault added); in that of commit 3cbe792, both configurations sharing the 8 cores with no limit, 61..71 min of CPU and up to 1 h 54 min of wall time
    * - R19
      - A smaller RFB with CFB raised runs the wrong way: |Z| <= RFB, 0.41..0.48 V left on the worst sample
      - serious
@@ -137,7 +141,7 @@ function fails, or the plan can't be met), moderate (a figure is wrong or a marg
      - The strength-step window over mismatch samples fails by construction (sigma of the 15 -> 16 step 0.3 % of the base)
      - moderate
      - Over samples the drawn stage's own row asks monotonic steps; the locked window holds at the corners
-     - later work: the drawn output stage's configuration (pending drv_out_layout)
+     - drv_out run of commits 3cbe792 and 0750853 (extracted): strength_monotonic 0.628..1.002 % over 5 samples at tt (met: every step positive); strength_step 1.2533..1.2589 % over 368 steps at the three corners; on the schematic stage (``signoff sim signoff/drv_out.toml drv_step --schematic``, before the configuration's loads became its deck's fixture): steps 1.2525..1.2578 % at the three corners, and over 5 samples at tt 0.359..2.216 % (min 0.359 %, the window missed in samples 2 and 4): from those five samples a unit's sigma is about 6..7 % of its current, not the 4 % of the finding
    * - R21
      - A tie moves the code when hold A is written and keeps it when hold B is
      - moderate
@@ -146,8 +150,8 @@ function fails, or the plan can't be met), moderate (a figure is wrong or a marg
    * - R22
      - The suggested model fault is seen by no model row
      - moderate
-     - A slip that makes R(code) non-monotonic (two bit lines swapped)
-     - later work: the model and its fault (pending model, fault_circuit_model)
+     - A slip that makes R(code) non-monotonic: bit 3's bypass gates on its complement pair the wrong way round (tests/faults/pir_msb_inverted.patch). Two bit lines swapped no longer serves: the r sweep starts at the code expected from s, next to a code within a step of the optimum, and the model's cut moved by under 2 dB (scratch model runs, nominal parameters; doc/failures.md)
+     - ``signoff sim signoff/kumselfcapcal.toml model --corner tt`` on a patched copy: model_cut 16.95 dB (limit 20) with codes 8 0 0 7 and 0 8 7 0, model_agree 1.17 % (both views carry the slip); CI run of commit 0750853: caught by spec:model_cut, 16.9476 dB (at least 20) at tt
    * - R23
      - The held best got two more clocks of detection than the trial it was compared with: the follower creeps 2..4.5 mV, always in the trial's favour
      - serious

@@ -9,9 +9,12 @@ A calibration logic (SystemVerilog, 1.2 V) picks the heavy electrode, sweeps the
 resistor code, probes the diagonal neighbours, and repeats until the magnitude stops falling.
 
 Every analog block is a hand-sized transistor schematic, and the logic runs in ngspice's d_cosim through
-Icarus, calibrating the whole channel at every corner. The circuit's architecture is settled; nothing is
-drawn yet. The drawn output stage, the Verilog-A model, the logic's own bench and flow, and the datasheet
-come next (signoff/pending).
+Icarus, calibrating the whole channel at every corner. The segmented output stage drv_out is drawn (a
+KLayout script with the kit's PCells, common centroid), DRC-clean and LVS-matched, and every channel bench
+simulates its extracted netlist. A continuous Verilog-A model of the channel (OpenVAF), whose parameters
+come from block simulations at each corner, calibrates with the same logic in seconds and agrees with the
+transistors; the long records run on it. The logic's own bench and flow, and the datasheet, come next
+(signoff/pending).
 
 ## Block diagram
 
@@ -28,88 +31,221 @@ come next (signoff/pending).
 
 ## Results
 
-All figures are schematic simulations (ngspice 45, the kit's models, junction areas and estimated wire
-loads); none is from an extracted layout or from the model. Command of every figure in this section:
-`signoff run signoff/kumselfcapcal.toml` (run by `make check` and so by `.ci/run`), at the row's corners
-(tt 3.3 V 27 C, ss_cold 3.135 V -20 C, ff_hot 3.465 V 85 C) and its fixed-seed mismatch samples; the
-value is the worst, with the range the run printed. Netlists: spice/*.spice (every block a schematic; the
-output stage drv_out is not drawn yet, so the offset row is judged with its schematic, not the extracted
-stage the specification names). Run of 2026-12-21 on commit c7d3b36.
+Command of every figure in this section: `signoff run signoff/kumselfcapcal.toml` (run by `make check`
+and so by `.ci/run`), at the row's corners (tt 3.3 V 27 C, ss_cold 3.135 V -20 C, ff_hot 3.465 V 85 C)
+and its fixed-seed mismatch samples; the value is the worst, with the range the run printed. ngspice 45
+with the kit's models. Netlists: the output stage drv_out is its extracted layout (Magic, capacitance
+only, the fingers of each drawn instance merged: below) in every bench that holds it; every other block
+is its schematic (spice/*.spice, with junction areas and estimated wire loads). The column "netlist"
+says which: "drv_out extracted" means the rest of that bench is schematic; "model" is the Verilog-A model
+with its parameters from that corner's block simulations (below, Channel model). signoff's words "met on
+the schematic" mean that the configuration (kind models) has no layout of its own to judge a row on; the
+column says what was simulated. Run of 2026-12-21 on commit 0750853.
 
-| row | figure as signoff printed it: worst value (limit) where; range over corners, heavy sides and samples |
-|---|---|
-| offset | 0.0563739 V (at most 0.8) at ff_hot heavy=2; 6 values from 0.042616 to 0.056374 |
-| main_cut | 30.068 dB (at least 20) at tt heavy=2; 2 values from 30.068 to 30.093 |
-| main_touch | 0.910875 (at least 0.8) at ss_cold heavy=1; 6 values from 0.91087 to 1.0244 |
-| driver_thd | -53.5666 dBc (at most -36) at ff_hot; 6 values from -56.575 to -53.567 |
-| driver_thd_stretch | -53.5666 dBc (stretch goal: at most -46; signoff prints the figure, and lists no pass or fail for a stretch row) |
-| driver_thd_mismatch | -50.714 dBc (at most -36) at tt sample 1; 10 values from -55.998 to -50.714 |
-| ladder_step | 23.308 ohm (at least 14, at most 26) at ss_cold; 6 values from 17.573 to 23.308 |
-| ladder_monotonic | 1 (at least 1) at tt; 3 values from 1 to 1 |
-| ladder_step_mismatch | 22.268 ohm (at least 14, at most 26) at tt sample 15; 40 values from 18.6 to 22.268 |
-| noise | 4.35966 pA/rtHz (at most 20) at tt |
-| power | 3.76915 mW (at most 6) at tt |
-| driver_stability | 54.0334 deg (at least 45) at tt; 18 values from 54.033 to 66.543 |
-| ca_stability | 96.787 deg (at least 45) at ss_cold; 18 values from 96.787 to 104.02 |
-| cmfb_stability | 88.8369 deg (at least 45) at ss_cold; 18 values from 88.837 to 113.65 |
-| model_cut (and its stretch goal), model_cal_time, model_agree | not built yet (signoff/pending): the model |
-| logic_bench, logic_reset, flow_setup, flow_hold, flow_routing | not built yet (signoff/pending): the logic's bench and flow |
+| row | figure as signoff printed it: worst value (limit) where; range over corners, heavy sides and samples | netlist |
+|---|---|---|
+| model_cut | 31.2168 dB (at least 20) at tt | model |
+| model_cut_stretch | stretch row (gates nothing), met on the schematic: 31.2168 dB (at least 26) at tt | model |
+| model_cal_time | 1.4009 ms (at most 8) at tt; 3 values from 1.0857 to 1.4009 | model |
+| offset | 0.0566987 V (at most 0.8) at ff_hot heavy=2; 6 values from 0.041275 to 0.056699 | drv_out extracted |
+| driver_thd | -53.0903 dBc (at most -36) at ff_hot; 6 values from -56.092 to -53.09 | drv_out extracted |
+| driver_thd_stretch | stretch row (gates nothing), met on the schematic: -53.0903 dBc (at most -46) at ff_hot; 6 values from -56.092 to -53.09 | drv_out extracted |
+| ladder_step | 23.308 ohm (at least 14, at most 26) at ss_cold; 6 values from 17.573 to 23.308 | schematic |
+| ladder_monotonic | 1 (at least 1) at tt; 3 values from 1 to 1 | schematic |
+| noise | 4.21186 pA/rtHz (at most 20) at tt | drv_out extracted |
+| power | 3.76957 mW (at most 6) at tt | drv_out extracted |
+| model_agree | 1.77093 % (at most 15) at ff_hot; 3 values from 1.256 to 1.7709 | model against transistors (drv_out extracted) |
+| main_cut | 29.8942 dB (at least 20) at tt heavy=2; 2 values from 29.894 to 30.09 | drv_out extracted |
+| main_touch | 0.911202 (at least 0.8) at tt heavy=1; 6 values from 0.9112 to 1.0264 | drv_out extracted |
+| driver_stability | 53.9827 deg (at least 45) at tt; 18 values from 53.983 to 66.35 | drv_out extracted |
+| ca_stability | 96.9173 deg (at least 45) at ss_cold; 18 values from 96.917 to 104.19 | drv_out extracted |
+| cmfb_stability | 88.7055 deg (at least 45) at ss_cold; 18 values from 88.706 to 113.22 | drv_out extracted |
+| ladder_step_mismatch | 22.268 ohm (at least 14, at most 26) at tt sample 15; 40 values from 18.6 to 22.268 | schematic |
+| driver_thd_mismatch | -51.3903 dBc (at most -36) at tt sample 1; 10 values from -55.44 to -51.39 | drv_out extracted |
+| logic_bench, logic_reset | not built yet (signoff/pending): the logic's self-checking bench and reset test | - |
+| flow_setup, flow_hold, flow_routing | not built yet (signoff/pending): the logic's flow | - |
 
 The project's own rows (design-review findings kept as rows; doc/design_review.rst), same run:
 
-| row | figure as signoff printed it (bound from the architecture's budgets) |
-|---|---|
-| ca_cm_ripple | 8.6705 mV (at most 20) at ss_cold; 3 values from 7.831 to 8.6705 |
-| ca_gm | 2.0393 mS (at least 1.5) at ff_hot; 3 values from 2.0393 to 2.4753 |
-| ca_loop_gain | 6.61626 (at least 6) at ff_hot; 18 values from 6.6163 to 9.3783 |
-| driver_loop_gain | 32.7287 dB (at least 30) at ff_hot; 18 values from 32.729 to 34.684 |
-| ladder_switch_cap | 0 pF (at most 0.3) at tt; 3 values from 0 to 0 |
-| hold_droop | 1.29544 mV (at least -2, at most 2) at ff_hot; 3 values from 0.57397 to 1.2954 |
-| hold_cm | 0.116561 mV (at least -2, at most 2) at ff_hot; 3 values from 0.048281 to 0.11656 |
-| hold_creep | 1.05948 mV (at least -2, at most 2) at ff_hot; 3 values from 0.54493 to 1.0595 |
-| hold_equal | 0.900786 mV (at least -2, at most 2) at ff_hot; 3 values from 0.70109 to 0.90079 |
-| hold_compare | 1 (at least 1) at tt; 3 values from 1 to 1 |
-| hold_compare_mismatch | 1 (at least 1) at tt sample 1; 10 values from 1 to 1 |
-| ls_up_delay | 23.34 ns (at most 50) at ss_cold; 12 values from 3.225 to 23.34 |
-| ls_up_edge | 4.874 ns (at most 50) at ss_cold; 12 values from 3.9 to 4.874 |
-| ls_up_swing | 100 % (at least 95) at tt; 3 values from 100 to 100 |
-| ls_up_powerup | 1 (at least 1) at tt; 3 values from 1 to 1 |
-| ls_dn_delay | 7.805 ns (at most 50) at ss_cold; 12 values from 0.782 to 7.805 |
-| ls_dn_edge | 9.053 ns (at most 50) at ss_cold; 12 values from 0.391 to 9.053 |
-| ls_dn_swing | 100 % (at least 95) at tt; 3 values from 100 to 100 |
-| ls_dn_powerup | 1 (at least 1) at tt; 3 values from 1 to 1 |
-| thd_ca_guard | 0.687363 V (at most 1) at ff_hot; 3 values from 0.65802 to 0.68736 |
-| thd_ca_guard_mismatch | 0.712001 V (at most 1) at tt sample 3; 5 values from 0.53268 to 0.712 |
-| ca_dc | 0.0163191 V (at most 0.3) at ff_hot; 3 values from 0.011254 to 0.016319 |
-| ca_dc_mismatch | 0.0279822 V (at most 0.3) at tt sample 1; 5 values from 0.003626 to 0.027982 |
-| servo_stability | 80.4792 deg (at least 45) at ss_cold; 9 values from 80.479 to 81.459 |
-| servo_dc_gain | 287.904 (at least 6) at ss_cold; 9 values from 287.9 to 342.01 |
-| servo_z150 | 1.5082 % (at most 2) at ff_hot; 9 values from 0.819 to 1.5082 |
-| servo_range | 9.90471 uA (at least 8) at ff_hot; 9 values from 9.9047 to 9.9221 |
-| servo_settle | 103.141 us (at most 150) at ss_cold; 3 values from 74.608 to 103.14 |
+| row | figure as signoff printed it (bound from the architecture's budgets) | netlist |
+|---|---|---|
+| ca_cm_ripple | 8.674 mV (at most 20) at ss_cold; 3 values from 7.832 to 8.674 | drv_out extracted |
+| ca_gm | 2.03922 mS (at least 1.5) at ff_hot; 3 values from 2.0392 to 2.4753 | drv_out extracted |
+| ca_loop_gain | 6.60959 (at least 6) at ff_hot; 18 values from 6.6096 to 9.3677 | drv_out extracted |
+| driver_loop_gain | 32.3433 dB (at least 30) at ff_hot; 18 values from 32.343 to 34.47 | drv_out extracted |
+| ladder_switch_cap | 0 pF (at most 0.3) at tt; 3 values from 0 to 0 | schematic |
+| hold_droop | 1.29544 mV (at least -2, at most 2) at ff_hot; 3 values from 0.57397 to 1.2954 | schematic |
+| hold_cm | 0.116561 mV (at least -2, at most 2) at ff_hot; 3 values from 0.048281 to 0.11656 | schematic |
+| hold_creep | 1.05948 mV (at least -2, at most 2) at ff_hot; 3 values from 0.54493 to 1.0595 | schematic |
+| hold_equal | 0.900786 mV (at least -2, at most 2) at ff_hot; 3 values from 0.70109 to 0.90079 | schematic |
+| hold_compare | 1 (at least 1) at tt; 3 values from 1 to 1 | schematic |
+| hold_compare_mismatch | 1 (at least 1) at tt sample 1; 10 values from 1 to 1 | schematic |
+| ls_up_delay | 23.34 ns (at most 50) at ss_cold; 12 values from 3.225 to 23.34 | schematic |
+| ls_up_edge | 4.874 ns (at most 50) at ss_cold; 12 values from 3.9 to 4.874 | schematic |
+| ls_up_swing | 100 % (at least 95) at tt; 3 values from 100 to 100 | schematic |
+| ls_up_powerup | 1 (at least 1) at tt; 3 values from 1 to 1 | schematic |
+| ls_dn_delay | 7.805 ns (at most 50) at ss_cold; 12 values from 0.782 to 7.805 | schematic |
+| ls_dn_edge | 9.053 ns (at most 50) at ss_cold; 12 values from 0.391 to 9.053 | schematic |
+| ls_dn_swing | 100 % (at least 95) at tt; 3 values from 100 to 100 | schematic |
+| ls_dn_powerup | 1 (at least 1) at tt; 3 values from 1 to 1 | schematic |
+| thd_ca_guard | 0.686965 V (at most 1) at ff_hot; 3 values from 0.65745 to 0.68697 | drv_out extracted |
+| thd_ca_guard_mismatch | 0.804494 V (at most 1) at tt sample 4; 5 values from 0.56922 to 0.80449 | drv_out extracted |
+| ca_dc | 0.0163201 V (at most 0.3) at ff_hot; 3 values from 0.011245 to 0.01632 | drv_out extracted |
+| ca_dc_mismatch | 0.0767741 V (at most 0.3) at tt sample 2; 5 values from 0.050088 to 0.076774 | drv_out extracted |
+| servo_stability | 80.4817 deg (at least 45) at ss_cold; 9 values from 80.482 to 81.462 | drv_out extracted |
+| servo_dc_gain | 281.944 (at least 6) at ss_cold; 9 values from 281.94 to 334.47 | drv_out extracted |
+| servo_z150 | 1.5083 % (at most 2) at ff_hot; 9 values from 0.8191 to 1.5083 | drv_out extracted |
+| servo_range | 9.90344 uA (at least 8) at ff_hot; 9 values from 9.9034 to 9.9212 | drv_out extracted |
+| servo_settle | 103.157 us (at most 150) at ss_cold; 3 values from 74.552 to 103.16 | drv_out extracted |
 
 ### Calibration on the whole channel
 
 The `calib` bench in the same run: the product logic kscc_cal in Icarus through d_cosim, every analog
-block on transistors, the 12 % on electrode A (heavy = 1) or B (heavy = 2). Offset = 150 kHz amplitude of
+block on transistors (drv_out extracted, the rest schematic), the 12 % on electrode A (heavy = 1) or B
+(heavy = 2). Offset = 150 kHz amplitude of
 VOP - VON; touch = |phasor with the 40 fF - phasor without|, reference at codes 0 on a matched panel;
 calibration time from reset to done.
 
 | corner | heavy | offset before | offset after | cut | touch ref / after | touch ratio | calibration time | codes s_a s_b r_a r_b |
 |---|---|---|---|---|---|---|---|---|
-| tt | A | 1.516 V | 47.4 mV | 30.1 dB | 1.85 / 1.70 mV | 0.918 | 1.05 ms | 9 0 0 10 |
-| tt | B | 1.515 V | 47.5 mV | 30.1 dB | 1.85 / 1.90 mV | 1.024 | 1.09 ms | 0 9 10 0 |
-| ss_cold | A | 1.398 V | 42.6 mV | 30.3 dB | 1.71 / 1.56 mV | 0.911 | 1.05 ms | 9 0 0 9 |
-| ss_cold | B | 1.398 V | 42.7 mV | 30.3 dB | 1.71 / 1.75 mV | 1.021 | 1.09 ms | 0 9 9 0 |
-| ff_hot | A | 1.645 V | 56.2 mV | 29.3 dB | 2.01 / 1.84 mV | 0.917 | 1.40 ms | 9 0 0 11 |
-| ff_hot | B | 1.645 V | 56.4 mV | 29.3 dB | 2.01 / 2.04 mV | 1.018 | 1.12 ms | 0 9 11 0 |
+| tt | A | 1.517 V | 47.5 mV | 30.1 dB | 1.85 / 1.69 mV | 0.911 | 1.02 ms | 9 0 0 10 |
+| tt | B | 1.514 V | 48.5 mV | 29.9 dB | 1.85 / 1.90 mV | 1.026 | 1.09 ms | 0 9 10 0 |
+| ss_cold | A | 1.400 V | 41.3 mV | 30.6 dB | 1.71 / 1.56 mV | 0.911 | 1.05 ms | 9 0 0 9 |
+| ss_cold | B | 1.397 V | 45.1 mV | 29.8 dB | 1.71 / 1.75 mV | 1.022 | 1.05 ms | 0 9 9 0 |
+| ff_hot | A | 1.647 V | 56.6 mV | 29.3 dB | 2.01 / 1.84 mV | 0.916 | 1.40 ms | 9 0 0 11 |
+| ff_hot | B | 1.644 V | 56.7 mV | 29.2 dB | 2.01 / 2.04 mV | 1.018 | 1.12 ms | 0 9 11 0 |
 
-The calibration at tt, heavy = 1 (`make calib`, the same run as the first row): the logic picks electrode
-A, sweeps s_a up to the first rise, sweeps r_b from the code expected from s_a, probes the diagonals,
-iterates and stops with done. After done the channel settles for 16 drive periods (107 us, the CA's DC
-servo) before the touch is measured.
+The calibration at tt, heavy = 1, from `signoff sim signoff/kumselfcapcal.toml calib --corner tt --at
+heavy=1` (what `make calib-tr` runs) on the layout of commit 7337873, drv_out extracted: offset 47.5 mV, cut
+30.09 dB, touch ratio 0.911, 1.02 ms, codes 9 0 0 10. The logic picks electrode A, sweeps s_a up to the
+first rise, sweeps r_b from the code expected from s_a, probes the diagonals, iterates and stops with
+done. After done the channel settles for 16 drive periods (107 us, the CA's DC servo) before the touch
+is measured.
 
 ![calibration at tt](doc/calib_tt.png)
+
+### Drawn output stage (drv_out)
+
+![drv_out layout](doc/drv_out_layout.png)
+
+`layout/drv_out.py`, a KLayout script with the kit's PCells (nmosHV, pmosHV, cmim) placed one at a time
+and wired by hand-set coordinates, draws build/gds/drv_out.gds (`make gds`; the picture: `make
+layout-png`). 320.2 um by 78.5 um, 25,136 um2 (signoff's area figure). Left to right: the four 1 pF Miller capacitors 2 x 2 (PG's pair on top,
+NG's below, output A's left and B's right; each pair's top plates joined on TopMetal1), the Metal4
+verticals of XA, XB, PG and NG, the PMOS array over the NMOS array, the Metal4 verticals of the 20 group
+gate nets, and a column of ten switch cells (one per output and group, its six gate switches). Each
+array is two rows around a channel of Metal3 tracks, one a net (the base gate, XA, XB, the group
+gates); row 0's Metal2 stubs land on the lower set of tracks and row 1's on the upper set, so no two
+stubs meet. Sources run to the guard ring (p+ to VSS round the NMOS array, n+ to VDD in the NWell round
+the PMOS array); a 2-finger dummy with every terminal on the rail ends each row.
+
+Segments: per output and type the base as 8 segments of 10 fingers (u), groups 16, 8 and 4 as four
+segments of 4, 2 and 1 fingers, groups 2 and 1 whole: 88 segments, 60 switches and 8 dummies, 156 MOS
+(444 unit fingers). Both arrays use one pattern; row 0, left to right:
+
+    D Au Bu A16 B16 Au Bu A8 B8 A4 B4 A2 B1 A4 B4 A8 B8 Au Bu A16 B16 Au Bu D
+    row 1 = row 0 turned 180 degrees about the array's centre, groups 2 and 1 exchanged between the
+    outputs:  D Bu Au B16 A16 Bu Au B8 A8 B4 A4 A1 B2 B4 A4 B8 A8 Bu Au B16 A16 Bu Au D
+
+so every segment of the base and of groups 16, 8 and 4 has its twin point-mirrored (a linear gradient in
+x or y moves no group's weight and not the A:B ratio), and groups 2 and 1 stand beside the centre. The
+script prints each group's finger-weighted centroid against the centre: 0 for the base and groups 16, 8,
+4 of both outputs; 0.08 um for all of an output's fingers (groups 2 and 1).
+
+Extraction: Magic through `signoff extract` (capacitance only) gives one transistor a finger (520);
+kscc/pex.py merges the fingers of each drawn instance (the instance table the script writes beside the
+GDS) into one device of ng fingers, keeping every capacitor and net: build/pex/drv_out.spice, 156 MOS,
+the netlist that signoff checks against the schematic and every bench simulates (`make pex`). The
+capacitors on each net, summed from that netlist: PG 280 fF, NG 323 fF, XA 295 fF, XB 252 fF, the
+largest group gate (GPA4, GNA4) 108..110 fF. The channel's estimated wire loads on PG and NG (80 fF each)
+are gone, since the extraction holds the gates' wiring across both arrays; those on XA and XB (60 fF, the runs to the ladders and the CA), VOP, VON and
+the pads stay. One calibration at tt with the extracted stage took 50 min 52 s (50 min of CPU, eight
+ngspice runs on the 8 cores): the channel holds 687 MOS against 615 with the schematic stage.
+
+`signoff run signoff/drv_out.toml` (run by `make check`, commit 0750853), drv_out extracted alone
+in its bench (drv_ota, bias, the ladders and the CA as schematic loads):
+
+| row | figure as signoff printed it | netlist |
+|---|---|---|
+| strength_step | 1.25893 % (at least 0.625, at most 1.875) at ss_cold; 368 values from 1.2533 to 1.2589 | drv_out extracted |
+| strength_monotonic | 0.628295 % (at least 0) at tt sample 5; 5 values from 0.6283 to 1.0022 | drv_out extracted |
+
+Checks of that run: lock PASS (0 s); drc PASS (27 s); lvs PASS (2 s); pex PASS (2 s); lef N/A; spec PASS (3701 s); rebuilt N/A; goals N/A; faults PASS (11 s); verdict PASS.
+
+### Channel model (Verilog-A)
+
+model/*.va, one module a file, compiled by OpenVAF into build/model/*.osdi (`make model`), continuous-time
+constructs only (ddt, tanh, smooth thresholds); the discrete behaviour stays in the product logic kscc_cal,
+which runs in d_cosim as on transistors:
+
+| module | what it computes |
+|---|---|
+| kscc_panel | Rp from the pad to the electrode node, Cp there; the mismatch and the touch capacitors behind 5 ohm switches closed smoothly by their control voltages |
+| kscc_drv | a CM loop i = g0 / (1 + s / 2 pi fp) (VDRV - (V_XA + V_XB) / 2) whose whole current, panel and feedback networks alike, splits (80 + w_a(s_a)) : (80 + w_b(s_b)) (design review R3), w the sum of the groups that are on; output conductance go n / 80 a side |
+| kscc_pir | R(code) = r0 + sum of the bit steps that are in, shunt C(code) = c0 + sum, half at each end |
+| kscc_ca | VOD = vsat tanh(A(s) (V_XA - V_XB) / vsat), A(s) = a0 / (1 + s a0 / 2 pi fu); RFB || CFB from VON to XA and VOP to XB; the DC servo's current VOD / rfb x 2 pi fservo / s; outputs at vcm +- VOD / 2 |
+| kscc_magdet | held level h(peak of VOP - VON), piecewise linear through the extracted table (floor and slope kept: design review R17); the window latch set by PK_RST and cleared by CMP_CLK, the written hold charged through a smooth diode, reset, droop |
+| kscc_comp | a regenerative decision on HA - HB - offset at CLK's rise, held while CLK is low |
+
+Parameters, at the bench's corner: kscc/modelfit.py runs five block decks (benches/model/param_*.sp)
+through signoff's $SIGNOFF_HEADER and $SIGNOFF_NETLIST (drv_out extracted, the rest schematic) and fits
+them: each output's group weights from the 150 kHz current ratios at codes 0 and 2^k, the CM loop's
+transconductance and pole with the outputs at AC ground, the output conductance from a differential
+drive; the ladder's R and C at every code averaged over the drive's common mode; the CA's networks from
+the current through its loop-break ports, A(f) at 1.5 Hz and 150 kHz, the limit from a DC sweep, the
+servo's corner; the detector's held level at the strobe for eight peaks in slot timing and its droop; the
+comparator's offset by a bisection of ten strobes. It writes model_params.spice in the run folder and
+nothing else (no cache); a missing, short or garbled record raises (tests/test_modelfit.py: known answers,
+a doubled or negated parameter, missing and garbled records).
+
+| parameter (model_params.spice of the CI run) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| drive weights of groups 1, 2, 4, 8, 16 (output A; B within 1e-4) | 1.0000 2.0000 4.0002 8.0005 16.0009 | 1.0000 2.0000 4.0003 8.0006 16.0011 | 1.0000 2.0000 4.0002 8.0004 16.0008 |
+| CM loop g0 / pole / output conductance | 3.52 S / 4.11 kHz / 5.90 uS | 3.56 S / 3.94 kHz / 6.45 uS | 4.61 S / 2.54 kHz / 5.22 uS |
+| ladder R(0) / step of bit 0 / C(0) | 142.6 ohm / 20.51 ohm / 4.16 pF | 155.5 ohm / 22.33 ohm / 3.96 pF | 135.1 ohm / 18.37 ohm / 4.46 pF |
+| CA RFB / CFB | 197.6 kOhm / 20.05 pF | 215.8 kOhm / 22.04 pF | 179.8 kOhm / 18.05 pF |
+| CA a0 / fu / vsat / servo corner | 305 / 19.5 MHz / 3.08 V / 3.46 kHz | 345 / 18.4 MHz / 2.87 V / 3.00 kHz | 233 / 18.0 MHz / 3.34 V / 4.00 kHz |
+| detector floor / slope 0.05..0.2 V / droop | 0.536 V / 0.49 / 4.8 V/s | 0.408 V / 0.50 / 2.8 V/s | 0.683 V / 0.47 / 7.9 V/s |
+| comparator offset | -0.141 mV | -0.141 mV | -0.172 mV |
+
+
+The command bench `model` (`python3 -m kscc.model`, signoff/kumselfcapcal.toml) then calibrates the model
+channel (benches/model/channel.sp) with the 12 % on A and on B, and runs the model and the transistor
+channel (benches/model/fixed_tr.sp: every block a schematic but drv_out, extracted; from zero with the
+supplies ramped, 10 periods) at the fixed mid code s_a = 16, r_b = 8 (s_b = r_a = 0), 12 % on A. In the
+CI run above (rows model_cut, model_cut_stretch, model_cal_time and model_agree in its table), each
+corner's figures as the bench printed them:
+
+| corner | heavy | offset before | offset after | cut | touch ratio | calibration time | codes s_a s_b r_a r_b | fixed code: model / transistors | agree |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | A | 1.537 V | 42.2 mV | 31.2 dB | 0.917 | 1.05 ms | 9 0 0 9 | 1.2912 / 1.3076 V | 1.26 % |
+| tt | B | 1.537 V | 42.2 mV | 31.2 dB | 1.023 | 1.40 ms | 0 9 9 0 |  |  |
+| ss_cold | A | 1.419 V | 35.4 mV | 32.1 dB | 0.908 | 1.05 ms | 9 0 0 9 | 1.1812 / 1.1973 V | 1.35 % |
+| ss_cold | B | 1.418 V | 35.4 mV | 32.1 dB | 1.018 | 1.09 ms | 0 9 9 0 |  |  |
+| ff_hot | A | 1.656 V | 35.3 mV | 33.4 dB | 0.923 | 1.05 ms | 9 0 0 10 | 1.4104 / 1.4359 V | 1.77 % |
+| ff_hot | B | 1.656 V | 35.3 mV | 33.4 dB | 1.029 | 1.09 ms | 0 9 10 0 |  |  |
+
+Against the transistors' calibration in the same run (Calibration on the whole channel, above): the model
+picks the same s (9) at every corner and on both sides, and the same r at ss_cold, one step lower at tt
+and ff_hot (9 against 10, 10 against 11); its offset before calibration is 0.6 to 1.4 % above the
+transistors', its residual after calibration lower (35 to 42 mV against 41 to 57 mV), so its cut reads 1.1
+to 4.2 dB better. The model keeps the detector's floor and slope and the comparator's offset (design
+review R17); which of what it leaves out (the drawn stage's PG/NG coupling, the detector's dependence on
+the drive phase, the CA's output CM ripple) makes the rest of the difference was not isolated.
+
+Long records on the model (`make model-records`: the parameters from `signoff sim
+signoff/kumselfcapcal.toml model --corner tt -D model_parts=calib`, then `python3 -m kscc.records`):
+doc/model_records.md (generated, with its command), the calibration over mismatch 0..12 % on either
+electrode and Rp 1000..1800 ohm, the touch response over codes and the worst calibration time.
+On the parameters at tt (records of commit 8b9bf39: 1071 model runs, 2.0 min with two at a time, none
+failed): the cut is 31.2..35.4 dB at 12 % on either side over Rp 1000..1800 ohm, 23.9..24.6 dB at 9 %,
+20.1..21.0 dB at 6 % and 18.1..20.7 dB at 3 % (under 20 dB at Rp 1000, 1600 and 1800 ohm: one code step,
+1.25 %, is then a large share of the mismatch; the residual stays 36..53 mV); at 0 % the logic keeps codes
+0. The worst calibration time is 1.401 ms (four runs at 9 and 12 %) against the 8 ms bound. The touch response
+over the codes whose offset is within 0.8 V is 0.887..0.929 of its reference (0.909 at the calibrated
+codes).
+
+![model: cut over mismatch and Rp](doc/model_records_cut.png)
 
 ### Calibration with mismatch (outside CI)
 
@@ -138,25 +274,32 @@ Earlier runs of the same command, kept with their failures (doc/failures.md):
 ### Crossings (outside CI)
 
 `make crossings`: each block's shortest bench at ff MOS 85 C 3.135 V, ss MOS with best-case passives
--20 C 3.135 V, and ff MOS with worst-case passives 85 C 3.465 V. All 25 rows met; the table is in
-doc/crossings.md.
+-20 C 3.135 V, and ff MOS with worst-case passives 85 C 3.465 V. All 25 rows met on commit 1b1a12c, with
+every block a schematic (the output stage was not drawn then; the configuration now simulates its
+extracted netlist, not rerun since); the table is in doc/crossings.md.
 
 ## Set-up and use
 
 On a fresh machine with the tools below, from the repository's root:
 
 ```
-make calib     # the main job: Python packages, gm/ID tables, the logic image, then the whole channel
-               # calibrating at tt with 12 % on electrode A: prints the codes and the offset before and
-               # after, and writes build/plots/calib_tt.png (CA output, codes, holds)
+make calib     # the main job: Python packages, gm/ID tables, the logic image, the drawn output stage
+               # (GDS, extraction), the model's modules, then the model's parameters from block
+               # simulations at tt and the model channel calibrating with the product logic, 12 % on
+               # electrode A (about 3 minutes after the build): prints the codes, the offset before and after
+               # and the cut, and writes build/plots/calib_model_tt.png (CA output, codes, holds)
 make check     # the tests: pytest on the measurement code, then signoff run on every configuration
 ```
 
-`.ci/run` installs what the project uses and runs `make check`. Longer records, not in CI:
+`.ci/run` installs what the project uses and runs `make check`. The same calibration on transistors:
+`make calib-tr` (drv_out extracted, the rest schematic; about an hour on one core), which prints the
+simulated time and the codes at every code change while it runs, then the figures, and writes
+build/plots/calib_tt.png. Longer records, not in CI: `make model-records` (the model, doc/model_records.md),
 `make calib-mismatch HEAVY=2` (above) and `make crossings` (doc/crossings.md).
 
-Tools the project needs (not installed by it): ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13
-(with libvvp, for d_cosim's ivlng), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with pip, and
+Tools the project needs (not installed by it): ngspice 45 with XSPICE, d_cosim and OSDI, OpenVAF (the
+model's Verilog-A), Icarus Verilog 13 (with libvvp, for d_cosim's ivlng), KLayout 0.30 (the layout script and the kit's DRC deck), Magic and
+Netgen (extraction and LVS, through signoff), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with pip, and
 `signoff`, the sign-off command that judges every row (`signoff help`). Its last line is the verdict:
 only SIGNOFF PASS is signed off. This design ends SIGNOFF OPEN: everything that fails or is not built yet
 is on signoff/pending, the list that CI prints.
@@ -166,13 +309,15 @@ is on signoff/pending, the list that CI prints.
 | path | what |
 |---|---|
 | spice/ | one block a file (bias, drv_ota, drv_out, pir, ca with its DC servo, magdet, comp, ls_up, ls_dn); spice/channel.spice is the top that the benches include |
-| benches/ | plain ngspice decks, one a bench; benches/rtl/ the calib bench's sequencer (bench code) |
+| layout/ | drv_out.py, the output stage's layout script (KLayout, kit PCells); render.py, its picture |
+| model/ | the channel's Verilog-A model, one module a file (panel, drv, pir, ca, magdet, comp), compiled by OpenVAF (`make model`) |
+| benches/ | plain ngspice decks, one a bench; benches/rtl/ the calib bench's sequencer (bench code); benches/model/ the model's decks: block decks of the parameter extraction (param_*.sp), the model channel (channel.sp, fixed.sp) and the transistor channel at the fixed code (fixed_tr.sp) |
 | rtl/kscc_cal.sv | the calibration logic |
-| kscc/ | product Python: gm/ID tables from ngspice sweeps (`python3 -m kscc.gmid`), waveform measurements (whole-period I/Q phasors, touch as a phasor difference, THD, peaks), bench post scripts, plots |
-| tests/ | pytest on known sines and on missing or garbled records; tests/faults/ the planted circuit fault (a patch applied to a copy by signoff's faults check) |
-| signoff/ | the configuration, the locked limits (copied, never edited here) and the pending list |
+| kscc/ | product Python: gm/ID tables from ngspice sweeps (`python3 -m kscc.gmid`), waveform measurements (whole-period I/Q phasors, touch as a phasor difference, THD, peaks), bench post scripts, plots, the extracted netlist's segment merge (`python3 -m kscc.pex`), the model's parameter extraction (`kscc.modelfit`), its command bench (`kscc.model`) and long records (`kscc.records`), a progress printer for long runs (`kscc.progress`) |
+| tests/ | pytest on known sines, on missing or garbled records, on a hand-written extraction and on synthetic block records with known model parameters (tests/cases/); tests/faults/ the planted circuit and layout faults (patches applied to a copy by signoff's faults check) |
+| signoff/ | the configurations (kumselfcapcal.toml: the channel; drv_out.toml: the drawn output stage alone), the locked limits (copied, never edited here) and the pending list |
 | crossings/ | the configuration of the crossings run (outside CI) |
-| doc/ | design-review table (design_review.rst), design failures (failures.md), crossings, plots |
+| doc/ | design-review table (design_review.rst), design failures (failures.md), crossings, the model's long records (model_records.md, generated), plots |
 
 Every device's size comment names its gm/ID point from the tables (`python3 -m kscc.gmid point ...`),
 built at `make` time from ngspice DC sweeps at tt, ss_cold and ff_hot (not committed).
@@ -183,9 +328,22 @@ Measured on this machine (8 cores). One calib run at tt on one core:
 
 - first cut: 47 min 19 s (`signoff sim signoff/kumselfcapcal.toml calib --corner tt --at heavy=1`,
   nothing else running heavily);
-- now: 41 to 44 min of CPU for each of the six calib runs in the CI run of commit c7d3b36, with ten to fourteen runs sharing the 8 cores (`make calib-mismatch` ran beside it); not timed alone.
+- schematic output stage: 41 to 44 min of CPU for each of the six calib runs in the CI run of commit
+  c7d3b36, with ten to fourteen runs sharing the 8 cores;
+- drv_out extracted (the same `signoff sim` command, before the layout's style was frozen): 50 min 52 s,
+  50 min of CPU, with eight ngspice runs on the 8 cores;
+- in the CI run of commit 3cbe792 (both configurations side by side with no share of cores, 14 to 22
+  runs on the 8 cores, other scratch simulations beside them): 61 to 71 min of CPU, 1 h 43 min to 1 h 54 min
+  of wall time, against the bench's 120-minute limit;
+- in the CI run of commit 0750853 (the channel's configuration on 6 cores, the drawn stage's on 3):
+  about 57 to 69 min of CPU each (read from the running processes), 65 to 79 min from the run files being written to their records (three of them waited about 3 minutes for the model bench).
 
-The whole CI (`.ci/run` on a clean clone with an empty HOME): first cut 53 min 50 s; now 74 min 40 s on a clean clone with an empty HOME (commit c7d3b36, `make check` 4476 s; `make calib-mismatch` ran beside it on the same 8 cores), SIGNOFF OPEN.
+The whole CI (`.ci/run` on a clean clone beside ../shared with an empty HOME): first cut 53 min 50 s;
+commit c7d3b36 (schematic stage) 74 min 40 s with `make calib-mismatch` beside it; commit 3cbe792 (drv_out
+extracted, both configurations side by side) 2 h 0 min with scratch runs beside it, SIGNOFF PASS for
+drv_out and SIGNOFF FAIL for the channel (the stab_ca and stab_servo operating points at tt, VDRV 0.45 V:
+doc/failures.md); commit 0750853 (the model bench added; `make check` gives the channel 6 cores and
+the drawn stage 3): 1 h 31 min 30 s (`make check` 5487 s), SIGNOFF OPEN for the channel, SIGNOFF PASS for drv_out.
 
 What changed in between (doc/failures.md has the profile): the level shifters lost their pre-driver
 inverters (84 MOS) and got them back (every calibration stop of this round came at a level shifter's slow
