@@ -3,7 +3,7 @@
 #                   its GDS (layout/drv_out.py) and extracted netlist, and the model's modules (all that
 #                   benches need)
 #   make model      the channel's Verilog-A model: build/model/NAME.osdi from each model/NAME.va (OpenVAF)
-#   make calib      the main job, in about 3 minutes: the model's parameters from block simulations at tt
+#   make calib      the main job, about 70 s once built: the model's parameters from block simulations at tt
 #                   (the `model` bench's first part), then the model channel calibrating with the product
 #                   logic in d_cosim, 12 % on electrode A: codes, offset before and after, cut, and a PNG
 #                   of the calibration in build/plots/calib_model_tt.png

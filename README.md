@@ -286,7 +286,7 @@ On a fresh machine with the tools below, from the repository's root:
 make calib     # the main job: Python packages, gm/ID tables, the logic image, the drawn output stage
                # (GDS, extraction), the model's modules, then the model's parameters from block
                # simulations at tt and the model channel calibrating with the product logic, 12 % on
-               # electrode A (about 3 minutes after the build): prints the codes, the offset before and after
+               # electrode A (70 s on a built tree, one core): prints the codes, the offset before and after
                # and the cut, and writes build/plots/calib_model_tt.png (CA output, codes, holds)
 make check     # the tests: pytest on the measurement code, then signoff run on every configuration
 ```
