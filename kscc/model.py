@@ -39,9 +39,7 @@ def _ngspice(args, cwd: Path, env):
     with open(cwd / "run.log", "w") as log:
         rc = subprocess.run(["ngspice", "-b", *args], cwd=cwd, env=env, stdout=log,
                             stderr=subprocess.STDOUT).returncode
-    text = (cwd / "run.log").read_text(errors="replace")
-    bad = [ln for ln in text.splitlines() if ln.lower().startswith(("error", "fatal"))
-           or "simulation(s) aborted" in ln or "timestep too small" in ln]
+    bad = modelfit.log_errors((cwd / "run.log").read_text(errors="replace"))
     if rc != 0 or bad:
         raise RuntimeError(f"ngspice in {cwd} failed (exit {rc}): {'; '.join(bad[:3]) or 'see run.log'}")
 
@@ -128,9 +126,10 @@ def main(parts):
     post.emit("cut_db", min(c["cut_db"] for c in cal.values()))
     post.emit("cal_time_ms", max(c["cal_time_ms"] for c in cal.values()))
     if parts == "all":
-        text = (out / "fixed_tr" / "run.log").read_text(errors="replace")
-        if rc != 0 or "timestep too small" in text:
-            raise RuntimeError(f"the transistor channel at the fixed code failed (exit {rc}): fixed_tr/run.log")
+        bad = modelfit.log_errors((out / "fixed_tr" / "run.log").read_text(errors="replace"))
+        if rc != 0 or bad:
+            raise RuntimeError(f"the transistor channel at the fixed code failed (exit {rc}): "
+                               f"{'; '.join(bad[:3]) or 'see fixed_tr/run.log'}")
         amp_tr = post.fixed_amplitude(out / "fixed_tr")
         post.emit("amp_model_v", amp_model)
         post.emit("amp_tr_v", amp_tr)

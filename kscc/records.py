@@ -33,6 +33,7 @@ import numpy as np
 
 from . import measure, post
 from .model import setup_run
+from .modelfit import log_errors
 
 ROOT = Path(__file__).resolve().parents[1]
 CHANNEL = ROOT / "benches/model/channel.sp"
@@ -91,27 +92,12 @@ def over_text(params):
     return ".param " + " ".join(f"{k}={v:g}" for k, v in params.items())
 
 
-def parse_figures(text):
-    """`name = number` lines as post scripts print them."""
-    out = {}
-    for line in text.splitlines():
-        name, sep, value = line.partition(" = ")
-        if sep:
-            try:
-                out[name.strip()] = float(value)
-            except ValueError:
-                pass
-    return out
-
-
-def last_error(log: Path):
-    """The simulator's first two error lines, for a run's message."""
+def sim_errors(log: Path):
+    """The simulator's error lines in a run's log (kscc.modelfit's reading of them), the first two, for
+    the run's message; an empty string when there are none."""
     if not log.exists():
         return "no simulator log"
-    marks = ("error", "undefined", "cannot", "too small", "aborted", "singular", "not found")
-    hits = [line.strip() for line in log.read_text(errors="replace").splitlines()
-            if any(m in line.lower() for m in marks)]
-    return " / ".join(hits[:2])
+    return " / ".join(log_errors(log.read_text(errors="replace"))[:2])
 
 
 MIN_GAP = 20e-9  # s; time points closer than this to the last kept one are dropped before resampling
@@ -190,22 +176,18 @@ def run_one(spec, params_file: Path, outdir: Path):
     with open(log, "w") as fh:
         rc = subprocess.run(cmd, cwd=folder, env=env, stdout=fh, stderr=subprocess.STDOUT).returncode
     row["wall_s"] = round(time.monotonic() - t_start, 2)
-    sim_msg = f"ngspice exit {rc}: {last_error(log)}" if rc else last_error(log)
-    if spec["kind"] == "calib":
-        p = subprocess.run([sys.executable, "-m", "kscc.post", "calib"], cwd=ROOT,
-                           env=dict(env, SIGNOFF_DIR=str(folder.resolve())), capture_output=True, text=True)
-        (folder / "post.txt").write_text(p.stdout + p.stderr)
-        figs = parse_figures(p.stdout)
-        row.update({k: figs[k] for k in CALIB_FIGURES if k in figs})
-        ok = p.returncode == 0 and rc == 0
-        msg = "; ".join(m for m in (p.stderr.strip(), sim_msg if rc else "") if m)
-    else:
-        try:
+    errors = sim_errors(log)
+    sim_msg = "; ".join(m for m in ((f"ngspice exit {rc}" if rc else ""), errors) if m)
+    try:
+        if spec["kind"] == "calib":
+            figs = post.calib_figures(folder)
+            row.update({k: figs[k] for k in CALIB_FIGURES})
+        else:
             ph = fixed_phasor(folder)
             row.update(amp_v=abs(ph), phasor_re=ph.real, phasor_im=ph.imag)
-            ok, msg = rc == 0, (sim_msg if rc else "")
-        except ValueError as e:
-            ok, msg = False, "; ".join(m for m in (f"post fixed: {e}", sim_msg) if m)
+        ok, msg = not sim_msg, sim_msg
+    except ValueError as e:
+        ok, msg = False, "; ".join(m for m in (f"post {spec['kind']}: {e}", sim_msg) if m)
     row["status"] = "ok" if ok else "failed"
     row["message"] = msg if not ok else ""
     return row

@@ -62,9 +62,13 @@ def test_worst_time_skips_and_lists_failed_runs(tmp_path):
     assert "never opened" in back[2]["message"]
 
 
-def test_post_figures_are_read_and_garbage_ignored():
-    out = "offset_before_v = 1.5\ncut_db = 30.1\nnoise line\ncode_sa = 9\nbad = x\n"
-    assert records.parse_figures(out) == {"offset_before_v": 1.5, "cut_db": 30.1, "code_sa": 9.0}
+def test_sim_errors_reads_the_log_as_modelfit_does(tmp_path):
+    log = tmp_path / "ngspice.log"
+    assert records.sim_errors(log) == "no simulator log"
+    log.write_text("Circuit: model channel\nNo. of Data Rows : 120\n")
+    assert records.sim_errors(log) == ""
+    log.write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-4\ntran simulation(s) aborted\n")
+    assert "Timestep too small" in records.sim_errors(log)
 
 
 def test_cubic_resampling_reads_a_small_difference_of_two_runs():
