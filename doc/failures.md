@@ -359,3 +359,13 @@ rshunt 100 GOhm (1e11) in both benches in place of 1 TOhm: the cold operating po
 source stepping to XA = XB = 0.450 V, VOP, VON 1.64 V (scratch operating points at tt, 0.45 V, of the stab_ca
 deck: 1e10 and 1e11 converged; 1e12 with itl1 2000, gmin 1e-13, 200 gmin and source steps, or KLU did not).
 Run: `signoff sim signoff/kumselfcapcal.toml stab_ca stab_servo --corner tt`.
+
+## 2026-12-21, make check: the calibrations came within minutes of their time-out
+Symptom: in the CI run of commit 3cbe792 the six calib runs took 61 to 71 min of CPU and up to 1 h 54 min of
+wall time against the bench's 120-minute limit; the whole CI took 2 h 0 min. Cause: `make check` ran both
+configurations side by side, each with signoff's default share of the cores, so 14 to 22 simulations
+(six calibrations, eight strength-step runs, the short benches, and scratch runs beside them) shared the
+8 cores for the first hour. Fix: `make check` gives the channel's configuration 6 cores and the drawn
+stage's 3 (signoff -j): in the CI run of commit 0750853 each calibration had a core, 57 to 69 min of CPU,
+and the whole CI took 1 h 31 min 30 s with the model bench added. The budget itself (30 min) is still
+missed: signoff/pending, ci_time.
