@@ -15,7 +15,7 @@ import numpy as np
 
 from . import measure
 
-CALIB_COLUMNS = ["vdrv", "vd", "win", "rstn", "done", "sa", "sb", "ra", "rb", "ha", "hb"]
+CALIB_COLUMNS = ["vdrv", "vd", "win", "rstn", "done", "sa", "sb", "ra", "rb", "ha", "hb", "err"]
 CALIB_STEP = 50e-9  # s, the uniform grid the calibration record is resampled onto
 LOGIC_THRESHOLD = 0.5  # V; the 1.2 V logic is 1.08..1.32 V at the corners
 # calibration-bench windows, as the bench sequencer numbers them on win[2:0]
@@ -107,6 +107,8 @@ def calib_figures(folder: Path):
     done = np.flatnonzero(c["done"] > LOGIC_THRESHOLD)
     if not rst.size or not done.size:
         raise ValueError("calib.dat: reset never released or done never rose")
+    if np.any(c["err"] > LOGIC_THRESHOLD):
+        raise ValueError("calib.dat: the logic's comparator check failed (err rose; codes 0)")
     figs = {"offset_before_v": before, "offset_peak_v": after, "cut_db": 20 * np.log10(before / after),
             "touch_ref_mv": touch_ref * 1e3, "touch_after_mv": touch_after * 1e3,
             "touch_ratio": touch_after / touch_ref, "cal_time_ms": (t[done[0]] - t[rst[0]]) * 1e3}

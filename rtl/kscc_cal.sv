@@ -1,9 +1,15 @@
 // kscc_cal: start-up calibration of one kumselfcapcal channel (1.2 V logic, 1.2 MHz clock).
 //
-// Picks the heavy electrode (channel select), then sweeps the heavy side's drive code s (0..31) and the
+// Picks the heavy electrode (channel select), checks the comparator, then sweeps the heavy side's drive code s (0..31) and the
 // light side's series-resistor code r (0..15) with early-stopping sweeps, probes the two diagonal
 // neighbours (s+1, r+1) and (s-1, r-1), and repeats until an iteration changes no code (at most
 // MAX_ITER iterations). The codes then hold and done rises.
+// The comparator check (design review R28) follows the channel select: a code that is certainly worse
+// than the best so far (S_CHK drive units on the light side: 10 % more imbalance whatever the mismatch,
+// and the channel select is wrong by at most one unit) is measured twice, once against each hold (the
+// best point is measured again between the two, which swaps the holds' roles). A working comparator
+// rejects it both times; a comparator stuck at 0 or at 1 accepts it in one of the two roles. On a
+// failure the calibration ends at once with codes 0, done and err high. The check costs 3 slots (105 us).
 // The first r sweep starts at the code expected from s, not at 0: s units of 1.25 % balance a mismatch
 // m = s / 80, whose RC phase a series resistance of about m Rp matches (architecture, the technique),
 // (s / 80) x 1380 ohm = 17 ohm a drive unit, near one 20 ohm step; the optimum found on transistors at the
@@ -24,7 +30,8 @@ module kscc_cal #(
     parameter int SLOT     = 42,
     parameter int T_RST    = 23,
     parameter int T_STROBE = 40,
-    parameter int MAX_ITER = 4
+    parameter int MAX_ITER = 4,
+    parameter int S_CHK    = 8     // drive units on the light side in the comparator check (10 %)
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -36,7 +43,8 @@ module kscc_cal #(
     output logic       pk_rst,   // reset the written hold capacitor
     output logic       pk_sel,   // which hold is written (0: A)
     output logic       cmp_clk,  // comparator strobe
-    output logic       done
+    output logic       done,
+    output logic       err       // the comparator check failed: codes 0 (with done)
 );
   localparam int T_READ = SLOT - 1;
   localparam logic [4:0] S_MAX = 5'd31;
@@ -45,6 +53,9 @@ module kscc_cal #(
   typedef enum logic [3:0] {
     ST_CH0,      // forced: codes (0, 0)
     ST_CH1,      // trial: s = 1 on electrode A; better -> A is heavy, else B is heavy
+    ST_CHK1,     // check: S_CHK units on the light side, must not be better
+    ST_REF,      // forced: the best point again (the holds swap roles)
+    ST_CHK2,     // check: the same worse code against the other hold; then as ST_S_MEAS
     ST_S_MEAS,   // forced: the current point, first slot of the s sweep
     ST_S_UP,     // trial: s + 1
     ST_S_DN,     // trial: s - 1
@@ -65,12 +76,14 @@ module kscc_cal #(
   logic [3:0] iter_r;
   logic [2:0] iter;
   logic       moved;                   // the running sweep has accepted a step
-  logic       slot_end, forced, better, accept;
+  logic       fail, fail_nx;              // the comparator check failed
+  logic       slot_end, forced, check, better, accept;
 
   assign slot_end = (cnt == 6'(T_READ));
-  assign forced   = (state == ST_CH0) || (state == ST_S_MEAS) || (state == ST_R_MEAS);
+  assign forced   = (state == ST_CH0) || (state == ST_REF) || (state == ST_S_MEAS) || (state == ST_R_MEAS);
+  assign check    = (state == ST_CHK1) || (state == ST_CHK2);
   assign better   = pk_sel ? cmp : ~cmp;  // the written hold is lower than the best
-  assign accept   = forced || better;
+  assign accept   = forced || (better && !check);  // a check slot's code is never kept
 
   // ---- next state and next trial codes, decided at the end of a slot ----
   always_comb begin
@@ -79,6 +92,7 @@ module kscc_cal #(
     logic       end_iter;
     state_nx = state;
     ch_b_nx  = ch_b;
+    fail_nx  = 1'b0;
     s        = accept ? try_s : best_s;  // the best point after this slot
     r        = accept ? try_r : best_r;
     try_s_nx = s;
@@ -91,9 +105,14 @@ module kscc_cal #(
       end
       ST_CH1: begin
         ch_b_nx  = ~better;
-        state_nx = ST_S_MEAS;
+        state_nx = ST_CHK1;
       end
-      ST_S_MEAS: begin
+      ST_CHK1: begin
+        if (better) fail_nx = 1'b1;
+        else state_nx = ST_REF;
+      end
+      ST_REF: state_nx = ST_CHK2;
+      ST_S_MEAS, ST_CHK2: begin
         if (s != S_MAX) begin
           state_nx = ST_S_UP;
           try_s_nx = s + 5'd1;
@@ -167,6 +186,13 @@ module kscc_cal #(
       if ((s != iter_s || r != iter_r) && iter != 3'(MAX_ITER - 1)) state_nx = ST_S_MEAS;
       else state_nx = ST_DONE;
     end
+    // a comparator that fails its check: stop at once with codes 0
+    if (state == ST_CHK2 && better) fail_nx = 1'b1;
+    if (fail_nx) begin
+      state_nx = ST_DONE;
+      try_s_nx = 5'd0;
+      try_r_nx = 4'd0;
+    end
   end
 
   // ---- registers ----
@@ -184,11 +210,13 @@ module kscc_cal #(
       iter   <= '0;
       moved  <= 1'b0;
       pk_sel <= 1'b0;
+      fail   <= 1'b0;
     end else if (state != ST_DONE) begin
       cnt <= slot_end ? '0 : cnt + 6'd1;
       if (slot_end) begin
         state <= state_nx;
         ch_b  <= ch_b_nx;
+        fail  <= fail_nx;
         try_s <= try_s_nx;
         try_r <= try_r_nx;
         if (accept) begin
@@ -197,7 +225,7 @@ module kscc_cal #(
           pk_sel <= ~pk_sel;
         end
         moved <= (state_nx == state) && accept && !forced;
-        if (state_nx == ST_S_MEAS && state != ST_CH1) begin  // a new iteration starts
+        if (state_nx == ST_S_MEAS) begin  // a new iteration starts
           iter   <= iter + 3'd1;
           iter_s <= try_s_nx;
           iter_r <= try_r_nx;
@@ -210,7 +238,8 @@ module kscc_cal #(
     end
   end
 
-  // ---- outputs, registered: codes change only at slot boundaries ----
+  // ---- outputs, registered: codes change only at slot boundaries; in a check slot the light side
+  // gets S_CHK drive units and both resistor codes are 0 ----
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       s_a     <= '0;
@@ -220,14 +249,16 @@ module kscc_cal #(
       pk_rst  <= 1'b0;
       cmp_clk <= 1'b0;
       done    <= 1'b0;
+      err     <= 1'b0;
     end else begin
-      s_a     <= ch_b ? 5'd0 : try_s;
-      s_b     <= ch_b ? try_s : 5'd0;
-      r_a     <= ch_b ? try_r : 4'd0;
-      r_b     <= ch_b ? 4'd0 : try_r;
+      s_a     <= check ? (ch_b ? 5'(S_CHK) : 5'd0) : (ch_b ? 5'd0 : try_s);
+      s_b     <= check ? (ch_b ? 5'd0 : 5'(S_CHK)) : (ch_b ? try_s : 5'd0);
+      r_a     <= (ch_b && !check) ? try_r : 4'd0;
+      r_b     <= (!ch_b && !check) ? try_r : 4'd0;
       pk_rst  <= (state != ST_DONE) && (cnt == 6'(T_RST - 1));
       cmp_clk <= (state != ST_DONE) && (cnt == 6'(T_STROBE - 1));
       done    <= (state == ST_DONE);
+      err     <= fail;
     end
   end
 endmodule

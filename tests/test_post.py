@@ -51,7 +51,7 @@ def calib_record(before=1.7, after=0.1, touch_ref=0.002, touch_after=0.0019, t_r
     vd = resid * np.sin(W * t + 0.5) + touch * np.sin(W * t + 0.5 + np.pi / 2)
     logic = lambda x: np.where(x, 1.2, 0.0)
     cols = {"vdrv": vdrv, "vd": vd, "win": win.astype(float), "rstn": logic(t >= t_rst), "done": logic(t >= t_done),
-            "ha": np.zeros_like(t), "hb": np.zeros_like(t)}
+            "ha": np.zeros_like(t), "hb": np.zeros_like(t), "err": np.zeros_like(t)}
     for p, v in {"sa": 10, "sb": 0, "ra": 0, "rb": 9}.items():
         cols[p] = np.where(t >= t_done, float(v), 0.0)
     return t, [cols[c] for c in post.CALIB_COLUMNS]
@@ -86,6 +86,16 @@ def test_calib_post_without_done_fails(tmp_path):
     cols[i] = np.where(t < 1.0e-3, cols[i], 0.0)
     write_wrdata(tmp_path / "calib.dat", t, cols)
     with pytest.raises(ValueError, match="never opened"):
+        post.post_calib(tmp_path)
+
+
+
+def test_calib_post_with_err_fails(tmp_path):
+    """A calibration whose comparator check failed (err high, codes 0) yields no figures."""
+    t, cols = calib_record()
+    cols[post.CALIB_COLUMNS.index("err")] = np.where(t >= 1.0e-3, 1.2, 0.0)
+    write_wrdata(tmp_path / "calib.dat", t, cols)
+    with pytest.raises(ValueError, match="comparator check failed"):
         post.post_calib(tmp_path)
 
 

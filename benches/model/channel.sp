@@ -70,15 +70,16 @@ AIN [clk lcmp] [dclk dcmp] tologic
 .model tologic adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=1n fall_delay=1n
 ALOG [dclk dcmp]
 + [dsa4 dsa3 dsa2 dsa1 dsa0 dsb4 dsb3 dsb2 dsb1 dsb0 dra3 dra2 dra1 dra0 drb3 drb2 drb1 drb0
-+  dpkrst dpksel dcmpclk ddone drstn dmis dtouch dwin2 dwin1 dwin0 dfin] calib
++  dpkrst dpksel dcmpclk ddone drstn dmis dtouch dwin2 dwin1 dwin0 dfin derr] calib
 .model calib d_cosim simulation="ivlng" sim_args=["calib_top.vvp"]
 AOUT [dsa0 dsa1 dsa2 dsa3 dsa4 dsb0 dsb1 dsb2 dsb3 dsb4 dra0 dra1 dra2 dra3 drb0 drb1 drb2 drb3
 +     dpkrst dpksel dcmpclk]
 +    [sa0 sa1 sa2 sa3 sa4 sb0 sb1 sb2 sb3 sb4 ra0 ra1 ra2 ra3 rb0 rb1 rb2 rb3 pkrst pksel cmpclk] fromlogic
-ASEQ [ddone drstn dmis dtouch dwin0 dwin1 dwin2 dfin] [done rstn mis touch win0 win1 win2 fin] fromlogic
+ASEQ [ddone drstn dmis dtouch dwin0 dwin1 dwin2 dfin derr] [done rstn mis touch win0 win1 win2 fin err] fromlogic
 .model fromlogic dac_bridge out_low=0 out_high={vddl} out_undef=0 t_rise=2n t_fall=2n
 RLD1 done 0 1Meg
 RLD2 fin 0 1Meg
+RLD3 err 0 1Meg
 
 .control
 pre_osdi osdi/panel.osdi
@@ -90,7 +91,7 @@ pre_osdi osdi/comp.osdi
 set num_threads=1
 set xtrtol=7
 shell ln -sf $ROOT/build/rtl/calib_top.vvp calib_top.vvp
-save v(vdrv) v(vop) v(von) v(win0) v(win1) v(win2) v(rstn) v(done) v(fin)
+save v(vdrv) v(vop) v(von) v(win0) v(win1) v(win2) v(rstn) v(done) v(fin) v(err)
 + v(sa0) v(sa1) v(sa2) v(sa3) v(sa4) v(sb0) v(sb1) v(sb2) v(sb3) v(sb4)
 + v(ra0) v(ra1) v(ra2) v(ra3) v(rb0) v(rb1) v(rb2) v(rb3) v(ha) v(hb)
 stop when v(fin) > 0.6
@@ -102,6 +103,6 @@ let sa = (v(sa0) gt 0.5) + 2 * (v(sa1) gt 0.5) + 4 * (v(sa2) gt 0.5) + 8 * (v(sa
 let sb = (v(sb0) gt 0.5) + 2 * (v(sb1) gt 0.5) + 4 * (v(sb2) gt 0.5) + 8 * (v(sb3) gt 0.5) + 16 * (v(sb4) gt 0.5)
 let ra = (v(ra0) gt 0.5) + 2 * (v(ra1) gt 0.5) + 4 * (v(ra2) gt 0.5) + 8 * (v(ra3) gt 0.5)
 let rb = (v(rb0) gt 0.5) + 2 * (v(rb1) gt 0.5) + 4 * (v(rb2) gt 0.5) + 8 * (v(rb3) gt 0.5)
-wrdata calib.dat v(vdrv) vd win v(rstn) v(done) sa sb ra rb v(ha) v(hb)
+wrdata calib.dat v(vdrv) vd win v(rstn) v(done) sa sb ra rb v(ha) v(hb) v(err)
 .endc
 .end

@@ -17,16 +17,17 @@ module calib_top (
     output logic       mis_on,
     output logic       touch_on,
     output logic [2:0] win,
-    output logic       fin
+    output logic       fin,
+    output logic       err
 );
-  kscc_cal cal (.clk, .rst_n, .cmp, .s_a, .s_b, .r_a, .r_b, .pk_rst, .pk_sel, .cmp_clk, .done);
+  kscc_cal cal (.clk, .rst_n, .cmp, .s_a, .s_b, .r_a, .r_b, .pk_rst, .pk_sel, .cmp_clk, .done, .err);
   calib_seq seq (.clk, .done, .rst_n, .mis_on, .touch_on, .win, .fin);
 
   // progress in the run's log (`make calib-tr` prints these lines while the run goes on): the simulated
   // time and the codes whenever a code or done changes; no effect on the logic or the record
-  always @(s_a, s_b, r_a, r_b, done) begin
-    $display("kscc_cal: %0.3f ms: s_a %0d, s_b %0d, r_a %0d, r_b %0d, done %0d",
-             $realtime / 1.0e6, s_a, s_b, r_a, r_b, done);
+  always @(s_a, s_b, r_a, r_b, done, err) begin
+    $display("kscc_cal: %0.3f ms: s_a %0d, s_b %0d, r_a %0d, r_b %0d, done %0d, err %0d",
+             $realtime / 1.0e6, s_a, s_b, r_a, r_b, done, err);
     $fflush;
   end
 endmodule
