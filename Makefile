@@ -21,6 +21,9 @@
 #                   doc/model_records.md and its two plots, one row a run in build/records/records.csv
 #   make model-records-nominal   the same records on the hand-written nominal parameters
 #                   (tests/cases/model/params_nominal.spice), all in build/records-nominal/ (doc/ untouched)
+#   make flow       the calibration logic (rtl/kscc_cal.sv) through the stock OpenROAD flow on ihp-sg13g2
+#                   (flow/run.sh, 2 cores, about 4 minutes): routed layout in build/flow/, worst setup and
+#                   hold slack over the slow and fast corners and the detailed router's violations
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
@@ -96,6 +99,10 @@ model-records: all
 model-records-nominal: setup rtl model
 	$(PYTHON) -m kscc.records tests/cases/model/params_nominal.spice build/records-nominal --doc build/records-nominal
 
+# the logic's flow needs no Python packages or simulation image: the script checks its own tools
+flow:
+	bash flow/run.sh
+
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
@@ -117,4 +124,4 @@ clean:
 	rm -rf build
 
 .PHONY: all setup gmid rtl model gds pex layout-png calib calib-tr calib-mismatch crossings model-records \
-	model-records-nominal pytest check clean
+	model-records-nominal flow pytest check clean
