@@ -12,7 +12,8 @@ root=$PWD
 work=$root/build/flow
 die() { echo "flow: $*" >&2; exit 1; }
 
-[ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || die "FLOW_HOME does not hold the flow's Makefile"
+export FLOW_HOME="${FLOW_HOME:-/opt/orfs/flow}"
+[ -f "$FLOW_HOME/Makefile" ] || die "no flow Makefile in FLOW_HOME ($FLOW_HOME)"
 for tool in make yosys openroad klayout python3; do
   command -v "$tool" >/dev/null || die "required tool '$tool' is not installed"
 done
