@@ -20,6 +20,12 @@ export CORNERS = slow fast
 # later one on the same layout.
 export HOLD_SLACK_MARGIN = 0.1
 
+# Port budgets count from the clock port (flow/constraint.sdc), not from the registers' mean clock
+# arrival, so the SDC needs no second reading once the tree is built: the flow's own timing repair after
+# clock tree synthesis stands (no SKIP_CTS_REPAIR_TIMING, no POST_CTS_TCL). In flow/run.sh it found 8
+# endpoints fed by the inputs inside the hold margin, the worst at -0.028 ns (rst_n into a register's
+# reset; cmp into ch_b), and mended them with one hold buffer.
+
 # Liberty's fanout limit of 8 binds the clock tree too: at most 8 registers a leaf buffer, and a
 # buffer every 50 um on the trunk. On this 144 um core, 100 um put no buffer between the root and the
 # 16 leaf buffers, so the root drove 16 (flow/run.sh with CTS_BUF_DISTANCE = 100); at 50 um the tree
