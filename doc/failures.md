@@ -369,3 +369,16 @@ configurations side by side, each with signoff's default share of the cores, so 
 stage's 3 (signoff -j): in the CI run of commit 0750853 each calibration had a core, 57 to 69 min of CPU,
 and the whole CI took 1 h 31 min 30 s with the model bench added. The budget itself (30 min) is still
 missed: signoff/pending, ci_time.
+
+## 2026-12-22, flow (kscc_cal): clock tree root over the Liberty fanout limit
+Symptom: `bash flow/run.sh` printed setup 82.17 ns, hold 0.104 ns and 0 routing violations, but the final
+report's fanout check showed the root buffer clkbuf_0_clk driving 16 (the cells' limit is 8). Cause:
+CTS_BUF_DISTANCE = 100 on a 144 um core put no buffer between the root and the 16 leaf buffers of the
+tree. Fix: CTS_BUF_DISTANCE = 50, three buffers on a path and no fanout over 8; flow/run.sh also prints
+the final slew, capacitance and fanout violation counts (0, 0, 0 on the next run, same command).
+
+## 2026-12-22, flow (kscc_cal): routing on the platform's tracks took most of the flow's time
+Symptom: pin access 67 s and detailed routing 239 s of a 368 s flow for about 600 cells (`bash
+flow/run.sh`, 2 cores). Cause: the platform's routing tracks miss the cells' pin grid (0.48 um in x,
+0.42 um in y). Fix: flow/make_tracks.tcl (those pitches on Metal1 to Metal5) and flow/fastroute.tcl (layer
+adjustment 0.3): pin access 7 s, detailed routing 147 s, whole flow 207 s, same three figures.
