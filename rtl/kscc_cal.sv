@@ -34,7 +34,7 @@ module kscc_cal #(
     parameter int S_CHK    = 8     // drive units on the light side in the comparator check (10 %)
 ) (
     input  logic       clk,
-    input  logic       rst_n,
+    input  logic       rst_n,    // asynchronous; released inside on the clock (two flip-flops)
     input  logic       cmp,      // comparator, 1 when HA > HB
     output logic [4:0] s_a,      // drive code of electrode A (extra units over 80)
     output logic [4:0] s_b,
@@ -195,9 +195,19 @@ module kscc_cal #(
     end
   end
 
-  // ---- registers ----
+  // ---- reset: asserted at once, released two clocks after rst_n rises, so that a power-on reset that
+  // knows nothing of the clock releases every register on one clock edge (no recovery race) ----
+  logic [1:0] rst_sync;
+  logic       rst_q_n;
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+    if (!rst_n) rst_sync <= 2'b00;
+    else rst_sync <= {rst_sync[0], 1'b1};
+  end
+  assign rst_q_n = rst_sync[1];
+
+  // ---- registers ----
+  always_ff @(posedge clk or negedge rst_q_n) begin
+    if (!rst_q_n) begin
       state  <= ST_CH0;
       cnt    <= '0;
       ch_b   <= 1'b0;
@@ -240,8 +250,8 @@ module kscc_cal #(
 
   // ---- outputs, registered: codes change only at slot boundaries; in a check slot the light side
   // gets S_CHK drive units and both resistor codes are 0 ----
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge rst_q_n) begin
+    if (!rst_q_n) begin
       s_a     <= '0;
       s_b     <= '0;
       r_a     <= '0;
