@@ -11,6 +11,8 @@
 #                   50 minutes on one core): prints the simulated time and the codes at every code change
 #                   while it runs, then the figures, and build/plots/calib_tt.png
 #   make check      the tests: pytest, then signoff run on every configuration in signoff/ (side by side)
+#   make logic      the calibration logic's self-checking Icarus bench and reset test (tests/logic/run.sh,
+#                   seconds; work in build/logic): PASS or FAIL a case, then failures and unknown_outputs
 #   make calib-mismatch   longer record, not in CI: the whole-channel calibration at tt over 3 fixed-seed
 #                   mismatch samples (HEAVY = 1 or 2 picks the heavy electrode); results in the README
 #   make crossings  longer record, not in CI: each block's shortest bench at the crossings of process,
@@ -106,6 +108,11 @@ flow:
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
+# the logic's bench against the behavioural channel (tests/logic/, cases in tests/cases/logic/), and its
+# reset test: the command bench `logic` runs the same script
+logic:
+	bash tests/logic/run.sh
+
 # the configurations run side by side, each on its share of the 8 cores (signoff's -j: simulations at
 # once), so that no calibration run waits for a core: the channel's six calibration runs (about 50 min of
 # CPU each) on 6, the drawn stage's eight strength-step runs (about 20 min each) on 3; each one's output
@@ -124,4 +131,4 @@ clean:
 	rm -rf build
 
 .PHONY: all setup gmid rtl model gds pex layout-png calib calib-tr calib-mismatch crossings model-records \
-	model-records-nominal flow pytest check clean
+	model-records-nominal flow pytest logic check clean
