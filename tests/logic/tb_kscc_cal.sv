@@ -22,15 +22,15 @@
 //   diagonal probes: (s+1, r+1), then (s-1, r-1) if the first was rejected                          2 slots
 //   the later iterations (at most 3 more) each add their measure slot: 1 + 31 + 16 + 2             50 slots
 //   total 5 + (31 + 16 + 2) + 3 x 50 = 204 slots = 8568 clocks, done registered one clock after the
-//   last slot and the count starting at the first clock edge after release: 8570 clocks, 7.142 ms at
-//   1.2 MHz, within the 8 ms of the specification. The case kind `time` checks the worst run against both.
+//   last slot, the reset's release synchroniser two clocks, and the count starting at the first clock
+//   edge after release: 8572 clocks, 7.143 ms at 1.2 MHz, within the 8 ms of the specification. The case kind `time` checks the worst run against both.
 `timescale 1ns / 1ps
 module tb_kscc_cal;
   localparam real   T_CLK     = 1.0e3 / 1.2;        // ns, 1.2 MHz
   localparam int    SLOT      = 42;                 // clocks a slot (the logic's default)
   localparam int    SETTLE    = 22;                 // clocks of still codes before pk_rst (the logic's head)
   localparam int    LIMIT     = 12000;              // clocks (10 ms) before a run counts as never done
-  localparam int    BOUND     = 204 * SLOT + 2;     // the analytic bound above, clocks
+  localparam int    BOUND     = 204 * SLOT + 4;     // the analytic bound above, clocks
   localparam real   SPEC_MS   = 8.0;                // the specification's bound on the time to done
   localparam real   TOL_HOLD  = 2.0e-3;             // V of held level: the detector's held level is
                                                     // repeatable to 2 mV (rows hold_cm, hold_creep,
