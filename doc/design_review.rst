@@ -71,7 +71,7 @@ function fails, or the plan can't be met), moderate (a figure is wrong or a marg
      - Single-code sweeps stop one diagonal step short of the best lattice point (26 dB stretch unreachable)
      - moderate
      - Each iteration ends by probing (s+1, r+1) and (s-1, r-1)
-     - rtl/kscc_cal.sv (read); the calib runs take diagonal probes (doc/calib_tt.png); the logic bench's diagonal case comes with the logic's bench (pending logic_testbench)
+     - rtl/kscc_cal.sv (read); the calib runs take diagonal probes (doc/calib_tt.png); logic bench (``bash tests/logic/run.sh``), cases diagonal_a and diagonal_b: single-code sweeps stop at (8, 8) and (6, 6), the logic ends at the optima (9, 9) and (7, 7) of the behavioural channel (tt parameters); row logic_bench, CI run
    * - 2nd-1
      - The CA's CMFB budget left out the tail current that moves between its pairs: fixed folding sources would swing each output's CM current by about +-90 uA
      - serious
@@ -146,7 +146,7 @@ function fails, or the plan can't be met), moderate (a figure is wrong or a marg
      - A tie moves the code when hold A is written and keeps it when hold B is
      - moderate
      - A tie is decided by the comparator's offset and moves at most one step
-     - later work: the logic's self-checking bench, tie case (pending logic_testbench)
+     - logic bench, cases tie_off0, tie_off_tt, tie_off_pos, tie_rp1550: Rp bisected until the two best codes hold the same level; each tie decided by the written hold and the offset's sign, the codes end on one of the two; row logic_bench, CI run
    * - R22
      - The suggested model fault is seen by no model row
      - moderate
@@ -180,8 +180,8 @@ function fails, or the plan can't be met), moderate (a figure is wrong or a marg
    * - R28
      - A stuck comparator ends in a finished calibration with arbitrary codes
      - minor
-     - A start-up check of the comparator (a certainly worse code in both hold roles; on failure codes 0 and an error output)
-     - later work: the logic's bench, stuck-comparator cases (pending logic_testbench); the check is not in rtl/kscc_cal.sv yet
+     - A start-up check of the comparator after the channel select: 8 drive units on the light side (10 % worse whatever the mismatch) measured against each hold; on failure codes 0, done and the new output err (rtl/kscc_cal.sv; err carried into the calib and model decks, and the calib post script fails a record in which err rose)
+     - logic bench, cases stuck0 and stuck1: codes 0, err and done after 5 slots; 130 adversarial comparators; row logic_bench, CI run. The model calibration at tt (``make calib``) takes the check and keeps codes 9 0 0 9
    * - R29
      - ca_cm and magdet reached their operating point only through ngspice's transient fallback
      - minor
