@@ -11,6 +11,8 @@ ladder: pir step resistance, monotonicity and switch capacitance against code ov
 *                  each; effective shunt capacitance C = Im(I/V)/(2 pi f) at X and PAD together; largest
 *                  over CMs of (max - min over codes), in pF (design review R6: at most 0.3 pF)
 *   step_min_cm_v  own figure: the CM where the smallest step occurs, in V
+* Data: ladder.dat (wrdata, x y pairs, one row a point): the CM (V), the code and R(code) (ohm) at each
+*   of the 25 x 16 points, as measured for step_ohm (python3 -m kscc.datasheet plots it).
 * Loads and sources: the test current comes from two current sources (into X, out of PAD), the CM is
 * held by the CM source through 10 kOhm on each side (their shunt current is excluded, the ladder
 * current is measured); the gates R0..R3, RB0..RB3 are driven from sources at {vdd} or 0 through
@@ -53,6 +55,11 @@ VSL  x   xl 0
 .control
 set num_threads=1
 option noacct
+* R at every point for ladder.dat, kept in the constants plot (it outlives `destroy all`)
+let lad_cm = vector(400)
+let lad_code = vector(400)
+let lad_r = vector(400)
+set li = 0
 op
 let vd = v(vdd)
 set vdv = $&vd
@@ -105,6 +112,11 @@ while $cmv le 2.8501
     op
     let rc = ($vpv - (v(xl) - v(pad))) / ($ipv - i(vsl))
     set rcv = $&rc
+    let const.lad_cm[$li] = $cmv
+    let const.lad_code[$li] = $codev
+    let const.lad_r[$li] = $rcv
+    let lin = $li + 1
+    set li = $&lin
 * 150 kHz effective shunt capacitance at zero test current, in fF (keeps 0.01 fF in a 6-digit variable)
     alter ITX dc = 0
     alter ITP dc = 0
@@ -150,5 +162,11 @@ echo "monotonic = $mono"
 let dcpf = $dcmax / 1000
 echo "dc_switch_pf = $&dcpf"
 echo "step_min_cm_v = $cmmin"
+setplot new
+let lad_i = vector(400)
+let cm_v = const.lad_cm
+let code_n = const.lad_code
+let r_ohm = const.lad_r
+wrdata ladder.dat cm_v code_n r_ohm
 .endc
 .end

@@ -12,7 +12,9 @@ noise: input-referred differential current noise at 150 kHz, panel attached
 * .noise is taken at a DC operating point of the drive (1.65 V, then 0.45 and 2.85 V, walked by DC
 * sweeps): ngspice has no periodic noise analysis, so the noise over the drive cycle (the input pairs
 * hand over, the class-AB output moves) is estimated from these three points, not simulated.
-* No KLU (it breaks .noise). rshunt = 1 TOhm from every node to ground gives the detector's hold
+* Data: noise.dat (wrdata, x y pairs): the input-referred spectra that the figures are read from, in
+* A/rtHz at 140, 150 and 160 kHz, at VDRV 1.65, 0.45 and 2.85 V in that order (python3 -m kscc.datasheet
+* plots them). No KLU (it breaks .noise). rshunt = 1 TOhm from every node to ground gives the detector's hold
 * capacitors (behind open switches) a DC path for the operating point; its noise, 0.13 fA/rtHz a node,
 * is nothing here. Corner parameters: {vdd}.
 
@@ -77,5 +79,6 @@ set in_hi = "$&v"
 echo "in_pa_rthz = $in_mid"
 echo "in_lo_pa_rthz = $in_lo"
 echo "in_hi_pa_rthz = $in_hi"
+wrdata noise.dat noise1.inoise_spectrum noise3.inoise_spectrum noise5.inoise_spectrum
 .endc
 .end
