@@ -13,6 +13,9 @@
 #   make check      the tests: pytest, then signoff run on every configuration in signoff/ (side by side)
 #   make logic      the calibration logic's self-checking Icarus bench and reset test (tests/logic/run.sh,
 #                   seconds; work in build/logic): PASS or FAIL a case, then failures and unknown_outputs
+#   make datasheet  doc/datasheet.md and its plots doc/ds_*.png (python3 -m kscc.datasheet) from the run
+#                   folders that the last `make check` left in this tree, named by this tree's commit;
+#                   DS_ARGS passes --root, --commit, --sim and --sim-commit for a run made elsewhere
 #   make calib-mismatch   longer record, not in CI: the whole-channel calibration at tt over 3 fixed-seed
 #                   mismatch samples (HEAVY = 1 or 2 picks the heavy electrode); results in the README
 #   make crossings  longer record, not in CI: each block's shortest bench at the crossings of process,
@@ -127,8 +130,13 @@ check: all pytest
 	  cat build/check/$$n.log; r=$$(cat build/check/$$n.rc 2>/dev/null || echo 1); \
 	  echo "== signoff run $$c: exit $$r"; [ "$$r" = 0 ] || rc=1; done; exit $$rc
 
+# the datasheet reads a finished `make check` (it runs nothing): it stops on a missing or partial run
+DS_ARGS ?=
+datasheet: setup
+	$(PYTHON) -m kscc.datasheet $(DS_ARGS)
+
 clean:
 	rm -rf build
 
 .PHONY: all setup gmid rtl model gds pex layout-png calib calib-tr calib-mismatch crossings model-records \
-	model-records-nominal flow pytest logic check clean
+	model-records-nominal flow pytest logic check datasheet clean

@@ -1,0 +1,4 @@
+* The cells of bench ladder
+* pir
+.subckt pir VDD VSS X PAD
+.ends

@@ -15,8 +15,10 @@ KLayout script with the kit's PCells, common centroid), DRC-clean and LVS-matche
 simulates its extracted netlist. A continuous Verilog-A model of the channel (OpenVAF), whose parameters
 come from block simulations at each corner, calibrates with the same logic in seconds and agrees with the
 transistors; the long records run on it. The logic has its own self-checking Icarus bench against a
-behavioural copy of the model and is routed through the kit's stock OpenROAD flow. The datasheet
-(doc/datasheet.md) gathers every figure with its run and netlist.
+behavioural copy of the model and is routed through the kit's stock OpenROAD flow. The datasheet,
+[doc/datasheet.md](doc/datasheet.md), is generated from a whole CI run (`make datasheet`,
+kscc/datasheet.py): every row of both configurations with its value by corner, limit, netlist and run,
+the pins, the operating conditions and the main curves (doc/ds_*.png).
 
 ## Block diagram
 
@@ -338,6 +340,7 @@ make calib     # the main job: Python packages, gm/ID tables, the logic image, t
                # electrode A (70 s on a built tree, one core): prints the codes, the offset before and after
                # and the cut, and writes build/plots/calib_model_tt.png (CA output, codes, holds)
 make check     # the tests: pytest on the measurement code, then signoff run on every configuration
+make datasheet # doc/datasheet.md and doc/ds_*.png from the run folders that make check left (runs nothing)
 ```
 
 `.ci/run` installs what the project uses and runs `make check`. The same calibration on transistors:
@@ -366,12 +369,12 @@ is on signoff/pending, the list that CI prints.
 | benches/ | plain ngspice decks, one a bench; benches/rtl/ the calib bench's sequencer (bench code); benches/model/ the model's decks: block decks of the parameter extraction (param_*.sp), the model channel (channel.sp, fixed.sp) and the transistor channel at the fixed code (fixed_tr.sp) |
 | rtl/kscc_cal.sv | the calibration logic |
 | flow/ | the logic's flow: run.sh, its ORFS config.mk, constraint.sdc, and the tracks and routing-layer settings |
-| kscc/ | product Python: gm/ID tables from ngspice sweeps (`python3 -m kscc.gmid`), waveform measurements (whole-period I/Q phasors, touch as a phasor difference, THD, peaks), bench post scripts, plots, the extracted netlist's segment merge (`python3 -m kscc.pex`), the model's parameter extraction (`kscc.modelfit`), its command bench (`kscc.model`) and long records (`kscc.records`), a progress printer for long runs (`kscc.progress`) |
+| kscc/ | product Python: gm/ID tables from ngspice sweeps (`python3 -m kscc.gmid`), waveform measurements (whole-period I/Q phasors, touch as a phasor difference, THD, peaks), bench post scripts, plots, the extracted netlist's segment merge (`python3 -m kscc.pex`), the model's parameter extraction (`kscc.modelfit`), its command bench (`kscc.model`) and long records (`kscc.records`), a progress printer for long runs (`kscc.progress`), the datasheet's generator (`kscc.datasheet`) |
 | tests/logic/ | the logic's self-checking Icarus bench (tb_kscc_cal.sv) against a behavioural channel (kscc_chan_bhv.sv), its reset test (tb_reset.sv), run.sh, the generator of its parameters (make_params.py) and the check against the Verilog-A model (va_check.py); cases in tests/cases/logic/ |
-| tests/ | pytest on known sines, on missing or garbled records, on a hand-written extraction and on synthetic block records with known model parameters (tests/cases/); tests/faults/ the planted circuit, logic and layout faults (patches applied to a copy by signoff's faults check) |
+| tests/ | pytest on known sines, on missing or garbled records, on a hand-written extraction, on synthetic block records with known model parameters and on a hand-written run folder for the datasheet (tests/cases/); tests/faults/ the planted circuit, logic and layout faults (patches applied to a copy by signoff's faults check) |
 | signoff/ | the configurations (kumselfcapcal.toml: the channel; drv_out.toml: the drawn output stage alone), the locked limits (copied, never edited here) and the pending list |
 | crossings/ | the configuration of the crossings run (outside CI) |
-| doc/ | design-review table (design_review.rst), design failures (failures.md), crossings, the model's long records (model_records.md, generated), plots |
+| doc/ | the datasheet (datasheet.md and its plots ds_*.png, generated), design-review table (design_review.rst), design failures (failures.md), crossings, the model's long records (model_records.md, generated), plots |
 
 Every device's size comment names its gm/ID point from the tables (`python3 -m kscc.gmid point ...`),
 built at `make` time from ngspice DC sweeps at tt, ss_cold and ff_hot (not committed).
