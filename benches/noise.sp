@@ -80,5 +80,11 @@ echo "in_pa_rthz = $in_mid"
 echo "in_lo_pa_rthz = $in_lo"
 echo "in_hi_pa_rthz = $in_hi"
 wrdata noise.dat noise1.inoise_spectrum noise3.inoise_spectrum noise5.inoise_spectrum
+* the spectrum over 1 kHz .. 10 MHz at VDRV 1.65 V, for the datasheet (prints nothing: the figures above
+* are taken before it)
+dc VDRVS 2.85 1.65 -0.05
+alter VDRVS dc=1.65
+noise v(VOP,VON) IIN dec 10 1k 10Meg
+wrdata noise_wide.dat noise7.inoise_spectrum
 .endc
 .end

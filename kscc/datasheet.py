@@ -372,9 +372,7 @@ LOGIC_WORDS = {
     "s_b": "drive code of electrode B (extra units over 80)",
     "r_b": "series-resistor code of electrode B (20 ohm steps)",
     "done": "1 when the calibration has ended; the codes then hold",
-    "err": "1 after a failed start-up comparator check (codes then 0)",
 }
-LATER = {"err": "comes with the start-up comparator check, not in rtl/kscc_cal.sv of this commit"}
 
 
 def logic_pins(text):
@@ -393,8 +391,6 @@ def logic_pins(text):
         if not what:
             raise DatasheetError(f"rtl/kscc_cal.sv: port {p[3]} has no comment and no description here")
         pins.append({"dir": p[1], "width": p[2] or "", "name": p[3], "what": what, "note": ""})
-    if not any(p["name"] == "err" for p in pins):
-        pins.append({"dir": "output", "width": "", "name": "err", "what": LOGIC_WORDS["err"], "note": LATER["err"]})
     return pins
 
 
@@ -679,15 +675,19 @@ def _generate(root, commit, sims, out, scratch):
     nz = []
     for c in noise_rows.get("corners", [c["name"] for c in chan["corners"]]):
         folder, sim = data_folder("kumselfcapcal", "noise", c, run_dirs, sims, "noise.dat")
-        nz.append((c, folder / "noise.dat", origin("kumselfcapcal", folder, sim, short, c, chan)))
+        if not (folder / "noise_wide.dat").is_file():
+            raise DatasheetError(f"{folder}/noise_wide.dat: missing (the noise deck writes it with noise.dat)")
+        nz.append((c, folder / "noise.dat", folder / "noise_wide.dat",
+                   origin("kumselfcapcal", folder, sim, short, c, chan)))
     add("ds_noise.png", "Input-referred differential current noise",
-        "Runs: " + runs_text(o for _, _, o in nz) + ". .noise at three DC points of the drive (VDRV 1.65, "
-        "0.45 and 2.85 V), the input a differential current between the electrode nodes, the output VOP - VON, "
-        "at 140, 150 and 160 kHz (the bench computes no wider spectrum); row noise at 150 kHz and VDRV 1.65 V, "
+        "Runs: " + runs_text(o for *_, o in nz) + ". .noise with the input a differential current between the "
+        "electrode nodes and the output VOP - VON: the line over 1 kHz .. 10 MHz at the drive's mid DC point "
+        "(VDRV 1.65 V, noise_wide.dat), the markers at 140, 150 and 160 kHz at three DC points of the drive "
+        "(VDRV 1.65, 0.45 and 2.85 V, noise.dat); row noise at 150 kHz and VDRV 1.65 V, "
         f"{limit_text(noise_rows)}. ngspice has no periodic noise analysis: the noise over the drive cycle is "
-        "estimated from these three points, not simulated.",
-        "noise.dat of " + runs_text(o for _, _, o in nz), plots.ds_noise,
-        [(c, f) for c, f, _ in nz], noise_rows["max"])
+        "estimated from the three DC points, not simulated.",
+        "noise.dat and noise_wide.dat of " + runs_text(o for *_, o in nz), plots.ds_noise,
+        [(c, f, fw) for c, f, fw, _ in nz], noise_rows["max"])
 
     mod = []
     for c in [c["name"] for c in chan["corners"]]:

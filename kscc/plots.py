@@ -279,19 +279,38 @@ def read_noise(path):
     return raw[:, 0], {1.65: raw[:, 1], 0.45: raw[:, 3], 2.85: raw[:, 5]}
 
 
+def read_noise_wide(path):
+    """noise_wide.dat of benches/noise.sp: frequencies (Hz) and the input-referred spectrum (A/rtHz) over
+    1 kHz .. 10 MHz at VDRV 1.65 V."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: missing (the deck did not write it)")
+    try:
+        raw = np.loadtxt(path, ndmin=2)
+    except ValueError as e:
+        raise ValueError(f"{path}: garbled: {e}") from None
+    if raw.shape[1] != 2 or raw.shape[0] < 10:
+        raise ValueError(f"{path}: expected one spectrum of at least 10 points, got {raw.shape}")
+    if not np.all(np.isfinite(raw)) or np.any(raw[:, 1] <= 0):
+        raise ValueError(f"{path}: non-finite or non-positive noise")
+    return raw[:, 0], raw[:, 1]
+
+
 def ds_noise(runs, limit, out: Path, title, stamp):
-    """runs: (corner, noise.dat); limit in pA/rtHz."""
+    """runs: (corner, noise.dat, noise_wide.dat); limit in pA/rtHz: the spectrum at VDRV 1.65 V over
+    1 kHz .. 10 MHz, and the three drive levels' points at 140, 150 and 160 kHz."""
     plt = _pyplot()
     fig, ax = plt.subplots(figsize=(6.0, 3.2))
-    for c, f in runs:
+    for c, f, fw in runs:
+        fr, s = read_noise_wide(fw)
+        ax.loglog(fr, s * 1e12, "-", lw=0.9, label=f"{c}, VDRV 1.65 V")
         fr, spectra = read_noise(f)
         for (vdrv, s), mk in zip(spectra.items(), ("o", "s", "^")):
-            ax.plot(fr / 1e3, s * 1e12, mk + "-", ms=3, lw=0.8, label=f"{c}, VDRV {vdrv:g} V")
-    ax.axhline(limit, color="tab:red", ls="--", lw=0.8, label=f"limit {limit:g} pA/rtHz")
-    ax.set_ylim(0, limit * 1.15)
-    ax.set_xlabel("frequency (kHz)")
+            ax.plot(fr, s * 1e12, mk, ms=3, label=f"{c}, VDRV {vdrv:g} V, 140..160 kHz")
+    ax.axhline(limit, color="tab:red", ls="--", lw=0.8, label=f"limit {limit:g} pA/rtHz (at 150 kHz)")
+    ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("input-referred noise (pA/rtHz)")
-    ax.legend(loc="center right")
+    ax.legend(loc="best", fontsize=6)
     ax.set_title(title)
     fig.tight_layout(rect=(0, 0, 1, 0.94))
     _save(fig, out, title, stamp)

@@ -156,7 +156,7 @@ def test_pins_of_the_channel_and_logic():
     assert "LCMP" in ports and "IREF" in ports and len(ports) == 33
     pins = {p["name"]: p for p in ds.logic_pins(commit.read("rtl/kscc_cal.sv"))}
     assert pins["s_a"]["width"] == "[4:0]" and pins["s_a"]["dir"] == "output"
-    assert pins["err"]["what"] == "1 after a failed start-up comparator check (codes then 0)"
+    assert pins["err"]["what"] == "the comparator check failed: codes 0 (with done)"
     text = commit.read("spice/channel.spice").replace("*   IREF          10 uA", "*   IREFX         10 uA")
     with pytest.raises(ds.DatasheetError, match="ports without a comment: IREF"):
         ds.channel_pins(text)
