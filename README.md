@@ -120,11 +120,12 @@ calibration time from reset to done.
 | ff_hot | A | 1.647 V | 56.6 mV | 29.3 dB | 2.01 / 1.84 mV | 0.916 | 1.40 ms | 9 0 0 11 |
 | ff_hot | B | 1.644 V | 56.7 mV | 29.2 dB | 2.01 / 2.04 mV | 1.018 | 1.12 ms | 0 9 11 0 |
 
-The calibration at tt, heavy = 1, from `signoff sim signoff/kumselfcapcal.toml calib --corner tt --at
-heavy=1` (what `make calib-tr` runs) on the layout of commit 7337873, drv_out extracted: offset 47.5 mV, cut
-30.09 dB, touch ratio 0.911, 1.02 ms, codes 9 0 0 10. The logic picks electrode A, sweeps s_a up to the
-first rise, sweeps r_b from the code expected from s_a, probes the diagonals, iterates and stops with
-done. After done the channel settles for 16 drive periods (107 us, the CA's DC servo) before the touch
+The calibration at tt, heavy = 1, from `make calib-tr` (`signoff sim signoff/kumselfcapcal.toml calib
+--corner tt --at heavy=1`) on commit fabcdc2, with the comparator check and the reset synchroniser, drv_out
+extracted: offset 47.5 mV, cut 30.09 dB, touch ratio 0.913, 1.12 ms, codes 9 0 0 10 (45 min of wall time
+beside other runs). The logic picks electrode A, checks the comparator with 8 units on B twice (the CA
+saturates there, and the holds reach 2.3 V), sweeps s_a up to the first rise, sweeps r_b from the code
+expected from s_a, probes the diagonals, iterates and stops with done. After done the channel settles for 16 drive periods (107 us, the CA's DC servo) before the touch
 is measured.
 
 ![calibration at tt](doc/calib_tt.png)
