@@ -252,7 +252,7 @@ def netlist_of(folder, bench, figure, is_command):
         raise DatasheetError(f"{folder}: missing run folder")
     cells = folder / "cells.spice"
     text = cells.read_text(errors="replace") if cells.is_file() else ""
-    if not text.startswith(f"* The cells of bench {bench}\n"):
+    if not (text.startswith(f"* The cells of bench {bench}\n") or text.strip() == f"* The cells of bench {bench}"):
         raise DatasheetError(f"{cells}: missing, or not the cells file of bench {bench} (signoff writes it)")
     drawn = sorted(set(EXTRACTED.findall(text)))
     tr = (", ".join(f"{c} extracted" for c in drawn) + ", rest schematic") if drawn else "schematic"
@@ -262,6 +262,11 @@ def netlist_of(folder, bench, figure, is_command):
         if figure == "agree_pct":
             return f"model against transistors ({tr})"
         return f"model (parameters from block simulations: {tr})"
+    # the logic's command benches simulate no cell: the RTL in Icarus, or the RTL through the flow
+    if bench == "logic" and not drawn:
+        return "logic: rtl/kscc_cal.sv in Icarus (behavioural channel at tt)"
+    if bench == "flow" and not drawn:
+        return "logic: rtl/kscc_cal.sv routed by the stock OpenROAD flow (slow and fast Liberty)"
     raise DatasheetError(f"{folder}: command bench {bench}: no rule for its netlist")
 
 
@@ -743,7 +748,7 @@ def document(cfgs, reps, tables, inputs, described, ports, lpins, rec, figs, sho
          "currents (1.25 % of the drive a step, 31 steps), and a series resistor ladder per input (16 codes "
          "in steps of about 20 ohm) matches the RC phase. A charge amplifier senses the difference, a magnitude "
          "detector and a StrongARM comparator judge each code, and a calibration logic (SystemVerilog, 1.2 V, "
-         "through level shifters) picks the heavy electrode, sweeps the drive code, then the resistor code, "
+         "through level shifters) picks the heavy electrode, checks its comparator (a failed check ends with codes 0 and err), sweeps the drive code, then the resistor code, "
          "probes the diagonal neighbours and repeats until the magnitude stops falling. A Verilog-A model of "
          "the channel, whose parameters come from block simulations at each corner, runs the same logic.", ""]
 

@@ -45,14 +45,14 @@ is its schematic (spice/*.spice, with junction areas and estimated wire loads). 
 says which: "drv_out extracted" means the rest of that bench is schematic; "model" is the Verilog-A model
 with its parameters from that corner's block simulations (below, Channel model). signoff's words "met on
 the schematic" mean that the configuration (kind models) has no layout of its own to judge a row on; the
-column says what was simulated. Run of 2026-12-21 on commit 0750853.
+column says what was simulated. Run of 2026-12-22 on commit 0e953cb.
 
 | row | figure as signoff printed it: worst value (limit) where; range over corners, heavy sides and samples | netlist |
 |---|---|---|
-| model_cut | 31.2168 dB (at least 20) at tt | model |
-| model_cut_stretch | stretch row (gates nothing), met on the schematic: 31.2168 dB (at least 26) at tt | model |
-| model_cal_time | 1.4009 ms (at most 8) at tt; 3 values from 1.0857 to 1.4009 | model |
-| offset | 0.0566987 V (at most 0.8) at ff_hot heavy=2; 6 values from 0.041275 to 0.056699 | drv_out extracted |
+| model_cut | 31.2162 dB (at least 20) at tt | model |
+| model_cut_stretch | stretch row (gates nothing), met on the schematic: 31.2162 dB (at least 26) at tt | model |
+| model_cal_time | 1.4375 ms (at most 8) at tt; 3 values from 1.1575 to 1.4375 | model |
+| offset | 0.0566957 V (at most 0.8) at ff_hot heavy=2; 6 values from 0.041285 to 0.056696 | drv_out extracted |
 | driver_thd | -53.0903 dBc (at most -36) at ff_hot; 6 values from -56.092 to -53.09 | drv_out extracted |
 | driver_thd_stretch | stretch row (gates nothing), met on the schematic: -53.0903 dBc (at most -46) at ff_hot; 6 values from -56.092 to -53.09 | drv_out extracted |
 | ladder_step | 23.308 ohm (at least 14, at most 26) at ss_cold; 6 values from 17.573 to 23.308 | schematic |
@@ -60,15 +60,18 @@ column says what was simulated. Run of 2026-12-21 on commit 0750853.
 | noise | 4.21186 pA/rtHz (at most 20) at tt | drv_out extracted |
 | power | 3.76957 mW (at most 6) at tt | drv_out extracted |
 | model_agree | 1.77093 % (at most 15) at ff_hot; 3 values from 1.256 to 1.7709 | model against transistors (drv_out extracted) |
-| main_cut | 29.8942 dB (at least 20) at tt heavy=2; 2 values from 29.894 to 30.09 | drv_out extracted |
-| main_touch | 0.911202 (at least 0.8) at tt heavy=1; 6 values from 0.9112 to 1.0264 | drv_out extracted |
+| main_cut | 29.8932 dB (at least 20) at tt heavy=2; 2 values from 29.893 to 30.09 | drv_out extracted |
+| main_touch | 0.908177 (at least 0.8) at ss_cold heavy=1; 6 values from 0.90818 to 1.0279 | drv_out extracted |
 | driver_stability | 53.9827 deg (at least 45) at tt; 18 values from 53.983 to 66.35 | drv_out extracted |
 | ca_stability | 96.9173 deg (at least 45) at ss_cold; 18 values from 96.917 to 104.19 | drv_out extracted |
 | cmfb_stability | 88.7055 deg (at least 45) at ss_cold; 18 values from 88.706 to 113.22 | drv_out extracted |
 | ladder_step_mismatch | 22.268 ohm (at least 14, at most 26) at tt sample 15; 40 values from 18.6 to 22.268 | schematic |
 | driver_thd_mismatch | -51.3903 dBc (at most -36) at tt sample 1; 10 values from -55.44 to -51.39 | drv_out extracted |
-| logic_bench, logic_reset | not built yet (signoff/pending): the logic's self-checking bench and reset test | - |
-| flow_setup, flow_hold, flow_routing | not built yet (signoff/pending): the logic's flow | - |
+| logic_bench | 0 (at most 0) at tt | logic (Icarus, behavioural channel at tt) |
+| logic_reset | 0 (at most 0) at tt | logic (Icarus) |
+| flow_setup | 81.9985 ns (at least 0) at tt | logic, routed (stock OpenROAD flow, slow and fast Liberty) |
+| flow_hold | 0.1235 ns (at least 0) at tt | logic, routed (stock OpenROAD flow, slow and fast Liberty) |
+| flow_routing | 0 (at most 0) at tt | logic, routed (stock OpenROAD flow, slow and fast Liberty) |
 
 The project's own rows (design-review findings kept as rows; doc/design_review.rst), same run:
 
@@ -113,12 +116,12 @@ calibration time from reset to done.
 
 | corner | heavy | offset before | offset after | cut | touch ref / after | touch ratio | calibration time | codes s_a s_b r_a r_b |
 |---|---|---|---|---|---|---|---|---|
-| tt | A | 1.517 V | 47.5 mV | 30.1 dB | 1.85 / 1.69 mV | 0.911 | 1.02 ms | 9 0 0 10 |
-| tt | B | 1.514 V | 48.5 mV | 29.9 dB | 1.85 / 1.90 mV | 1.026 | 1.09 ms | 0 9 10 0 |
-| ss_cold | A | 1.400 V | 41.3 mV | 30.6 dB | 1.71 / 1.56 mV | 0.911 | 1.05 ms | 9 0 0 9 |
-| ss_cold | B | 1.397 V | 45.1 mV | 29.8 dB | 1.71 / 1.75 mV | 1.022 | 1.05 ms | 0 9 9 0 |
-| ff_hot | A | 1.647 V | 56.6 mV | 29.3 dB | 2.01 / 1.84 mV | 0.916 | 1.40 ms | 9 0 0 11 |
-| ff_hot | B | 1.644 V | 56.7 mV | 29.2 dB | 2.01 / 2.04 mV | 1.018 | 1.12 ms | 0 9 11 0 |
+| tt | A | 1.517 V | 47.5 mV | 30.1 dB | 1.85 / 1.69 mV | 0.913 | 1.12 ms | 9 0 0 10 |
+| tt | B | 1.514 V | 48.5 mV | 29.9 dB | 1.85 / 1.90 mV | 1.024 | 1.16 ms | 0 9 10 0 |
+| ss_cold | A | 1.400 V | 41.3 mV | 30.6 dB | 1.71 / 1.55 mV | 0.908 | 1.12 ms | 9 0 0 9 |
+| ss_cold | B | 1.397 V | 45.1 mV | 29.8 dB | 1.71 / 1.75 mV | 1.022 | 1.16 ms | 0 9 9 0 |
+| ff_hot | A | 1.647 V | 56.6 mV | 29.3 dB | 2.01 / 1.85 mV | 0.922 | 1.16 ms | 9 0 0 11 |
+| ff_hot | B | 1.644 V | 56.7 mV | 29.2 dB | 2.01 / 2.06 mV | 1.028 | 1.19 ms | 0 9 11 0 |
 
 The calibration at tt, heavy = 1, from `make calib-tr` (`signoff sim signoff/kumselfcapcal.toml calib
 --corner tt --at heavy=1`) on commit fabcdc2, with the comparator check and the reset synchroniser, drv_out
@@ -172,9 +175,11 @@ downward s sweep) makes the bench print failures = 7.
 Flow (`make flow`, the command bench `flow`: flow/run.sh, flow/config.mk, flow/constraint.sdc): the
 kit's stock OpenROAD flow on ihp-sg13g2 at 1.2 MHz, CORNERS = slow fast, a 5 % derate, inputs at 50 %
 and outputs at 90 % of the period, CTS_CLUSTER_SIZE 8 and CTS_BUF_DISTANCE 50, the routing tracks on
-the cells' grid. About 600 cells (575 after synthesis, 64 of them flip-flops, before the reset synchroniser added two) on a 180 um square die at
-40 % utilisation. Wall time 207 to 282 s on 2 cores in four runs. The timing margin is large at 1.2 MHz: the worst
-setup slack is about 82 ns, against an output's 90 % delay budget. The figures are in the results table.
+the cells' grid. In the CI run of commit 0e953cb: 633 cells after synthesis, 680 placed and routed (68
+flip-flops, 27 clock buffers, 76 repair buffers) plus 1253 fillers, a 185 um square die at 40 %
+utilisation, 226 s of wall time on 2 cores (207 to 282 s in the runs before). The timing margin is large
+at 1.2 MHz: worst setup slack 82.0 ns against an output's 90 % delay budget, worst hold slack 0.12 ns,
+0 routing violations, 0 slew, capacitance and fanout violations.
 
 ### Drawn output stage (drv_out)
 
@@ -270,12 +275,12 @@ corner's figures as the bench printed them:
 
 | corner | heavy | offset before | offset after | cut | touch ratio | calibration time | codes s_a s_b r_a r_b | fixed code: model / transistors | agree |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | A | 1.537 V | 42.2 mV | 31.2 dB | 0.917 | 1.05 ms | 9 0 0 9 | 1.2912 / 1.3076 V | 1.26 % |
-| tt | B | 1.537 V | 42.2 mV | 31.2 dB | 1.023 | 1.40 ms | 0 9 9 0 |  |  |
-| ss_cold | A | 1.419 V | 35.4 mV | 32.1 dB | 0.908 | 1.05 ms | 9 0 0 9 | 1.1812 / 1.1973 V | 1.35 % |
-| ss_cold | B | 1.418 V | 35.4 mV | 32.1 dB | 1.018 | 1.09 ms | 0 9 9 0 |  |  |
-| ff_hot | A | 1.656 V | 35.3 mV | 33.4 dB | 0.923 | 1.05 ms | 9 0 0 10 | 1.4104 / 1.4359 V | 1.77 % |
-| ff_hot | B | 1.656 V | 35.3 mV | 33.4 dB | 1.029 | 1.09 ms | 0 9 10 0 |  |  |
+| tt | A | 1.537 V | 42.2 mV | 31.2 dB | 0.918 | 1.44 ms | 9 0 0 9 | 1.2912 / 1.3076 V | 1.26 % |
+| tt | B | 1.537 V | 42.2 mV | 31.2 dB | 1.029 | 1.16 ms | 0 9 9 0 |  |  |
+| ss_cold | A | 1.419 V | 35.4 mV | 32.1 dB | 0.914 | 1.12 ms | 9 0 0 9 | 1.1812 / 1.1973 V | 1.35 % |
+| ss_cold | B | 1.418 V | 35.4 mV | 32.0 dB | 1.016 | 1.16 ms | 0 9 9 0 |  |  |
+| ff_hot | A | 1.656 V | 35.3 mV | 33.4 dB | 0.913 | 1.12 ms | 9 0 0 10 | 1.4104 / 1.4359 V | 1.77 % |
+| ff_hot | B | 1.656 V | 35.3 mV | 33.4 dB | 1.028 | 1.16 ms | 0 9 10 0 |  |  |
 
 Against the transistors' calibration in the same run (Calibration on the whole channel, above): the model
 picks the same s (9) at every corner and on both sides, and the same r at ss_cold, one step lower at tt
@@ -358,8 +363,8 @@ model's Verilog-A), Icarus Verilog 13 (with libvvp, for d_cosim's ivlng, and the
 and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (the logic's flow), KLayout 0.30 (the layout script and the kit's DRC deck), Magic and
 Netgen (extraction and LVS, through signoff), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with pip, and
 `signoff`, the sign-off command that judges every row (`signoff help`). Its last line is the verdict:
-only SIGNOFF PASS is signed off. This design ends SIGNOFF OPEN: everything that fails or is not built yet
-is on signoff/pending, the list that CI prints.
+only SIGNOFF PASS is signed off. Both configurations end SIGNOFF PASS (the CI run of commit 0e953cb);
+signoff/pending, the list that CI prints, holds only the project's own budget of CI time.
 
 ## Layout of the repository
 
@@ -402,7 +407,12 @@ commit c7d3b36 (schematic stage) 74 min 40 s with `make calib-mismatch` beside i
 extracted, both configurations side by side) 2 h 0 min with scratch runs beside it, SIGNOFF PASS for
 drv_out and SIGNOFF FAIL for the channel (the stab_ca and stab_servo operating points at tt, VDRV 0.45 V:
 doc/failures.md); commit 0750853 (the model bench added; `make check` gives the channel 6 cores and
-the drawn stage 3): 1 h 31 min 30 s (`make check` 5487 s), SIGNOFF OPEN for the channel, SIGNOFF PASS for drv_out.
+the drawn stage 3): 1 h 31 min 30 s (`make check` 5487 s), SIGNOFF OPEN for the channel, SIGNOFF PASS for drv_out;
+commit c906ee0, the same split, with no other heavy runs beside it: 50 min (`make check` 3042 s), the same
+verdicts; commit 0e953cb (the logic's bench and flow, the datasheet's data files, the comparator check):
+42 min 29 s (`make check` 2545 s, the channel's spec check 2460 s; each of the six calib runs 30 to 31 min
+from its deck written to its record), with the model records (`nice -n 19`, one to four cores) beside it
+for its first 40 minutes, SIGNOFF PASS for both configurations.
 
 What changed in between (doc/failures.md has the profile): the level shifters lost their pre-driver
 inverters (84 MOS) and got them back (every calibration stop of this round came at a level shifter's slow
