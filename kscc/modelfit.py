@@ -56,6 +56,20 @@ _ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|in
                          re.I)
 
 
+def put_number(values, name, text, where, verb):
+    """values[name] = float(text); text that is not a finite number, or a name met twice, raises (where
+    names the file, or file and line; verb says how the name came, as 'printed' or 'given')."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"{where}: {name} = {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{where}: {name} is not finite ({text})")
+    if name in values:
+        raise ValueError(f"{where}: {name} {verb} twice")
+    values[name] = value
+
+
 def read_values(path):
     """{name: value} of the `name = number` lines that a deck printed (ngspice `print` of a scalar). A name
     printed twice, or a value that is not a finite number, raises: it is a garbled record."""
@@ -68,15 +82,7 @@ def read_values(path):
         if not m:
             continue
         name, text = m[1].lower(), m[2]
-        try:
-            value = float(text)
-        except ValueError:
-            raise ValueError(f"{path}: {name} = {text!r} is not a number") from None
-        if not math.isfinite(value):
-            raise ValueError(f"{path}: {name} is not finite ({text})")
-        if name in values:
-            raise ValueError(f"{path}: {name} printed twice")
-        values[name] = value
+        put_number(values, name, text, path, "printed")
     return values
 
 

@@ -171,12 +171,7 @@ def ds_offset(bars, limit, out: Path, title, stamp):
 def read_ladder(path):
     """ladder.dat of benches/ladder.sp: (common modes, R in ohm as an array [CM, code])."""
     path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: missing (the deck did not write it)")
-    try:
-        raw = np.loadtxt(path, ndmin=2)
-    except ValueError as e:
-        raise ValueError(f"{path}: garbled: {e}") from None
+    raw = post.load_table(path)
     if raw.shape[1] != 6 or raw.shape[0] % 16 or raw.shape[0] < 32:
         raise ValueError(f"{path}: expected 6 columns and 16 codes a common mode, got {raw.shape}")
     cm, code, r = raw[:, 1].reshape(-1, 16), raw[:, 3].reshape(-1, 16), raw[:, 5].reshape(-1, 16)
@@ -266,12 +261,7 @@ def read_noise(path):
     """noise.dat of benches/noise.sp: frequencies (Hz) and the input-referred spectra (A/rtHz) at VDRV
     1.65, 0.45 and 2.85 V."""
     path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: missing (the deck did not write it)")
-    try:
-        raw = np.loadtxt(path, ndmin=2)
-    except ValueError as e:
-        raise ValueError(f"{path}: garbled: {e}") from None
+    raw = post.load_table(path)
     if raw.shape[1] != 6 or raw.shape[0] < 2 or not np.allclose(raw[:, 0::2], raw[:, :1]):
         raise ValueError(f"{path}: expected three spectra on one frequency axis, got {raw.shape}")
     if not np.all(np.isfinite(raw)) or np.any(raw[:, 1::2] <= 0):
@@ -283,12 +273,7 @@ def read_noise_wide(path):
     """noise_wide.dat of benches/noise.sp: frequencies (Hz) and the input-referred spectrum (A/rtHz) over
     1 kHz .. 10 MHz at VDRV 1.65 V."""
     path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: missing (the deck did not write it)")
-    try:
-        raw = np.loadtxt(path, ndmin=2)
-    except ValueError as e:
-        raise ValueError(f"{path}: garbled: {e}") from None
+    raw = post.load_table(path)
     if raw.shape[1] != 2 or raw.shape[0] < 10:
         raise ValueError(f"{path}: expected one spectrum of at least 10 points, got {raw.shape}")
     if not np.all(np.isfinite(raw)) or np.any(raw[:, 1] <= 0):

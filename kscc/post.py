@@ -22,17 +22,23 @@ LOGIC_THRESHOLD = 0.5  # V; the 1.2 V logic is 1.08..1.32 V at the corners
 WIN_REF, WIN_REF_TOUCH, WIN_BEFORE, WIN_AFTER, WIN_AFTER_TOUCH = 1, 2, 3, 4, 5
 
 
+def load_table(path):
+    """A table that a deck wrote (ngspice wrdata: numbers in columns) as a 2-D array; a missing or garbled
+    file raises ValueError."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: missing (the deck did not write it)")
+    try:
+        return np.loadtxt(path, ndmin=2)
+    except ValueError as e:
+        raise ValueError(f"{path}: garbled: {e}") from None
+
+
 def read_wrdata(path, names, resample=None, held=()):
     """Read an ngspice wrdata file of len(names) vectors (x y pairs per vector) into time and columns;
     with resample = step, a record at the simulator's own time points is put on a uniform grid
     (linearly, but the columns named in held keep their last value: integers such as codes)."""
-    path = Path(path)
-    if not path.exists():
-        raise ValueError(f"{path}: missing (the deck did not write it)")
-    try:
-        raw = np.loadtxt(path, ndmin=2)
-    except ValueError as e:
-        raise ValueError(f"{path}: garbled: {e}") from None
+    raw = load_table(path)
     if raw.shape[0] < 16 or raw.shape[1] != 2 * len(names):
         raise ValueError(f"{path}: expected {2 * len(names)} columns of at least 16 rows, got {raw.shape}")
     t = raw[:, 0]

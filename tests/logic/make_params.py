@@ -15,7 +15,6 @@ printed twice or not a finite number, or a corner other than tt, stops the scrip
 non-zero exit, and nothing is written.
 """
 import argparse
-import math
 import textwrap
 import re
 import subprocess
@@ -24,7 +23,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from kscc.modelfit import ALL_NAMES  # noqa: E402  (the interface's names, in its order)
+from kscc.modelfit import ALL_NAMES, put_number  # noqa: E402  (the interface's names, in its order)
 
 DEFAULT_OUT = ROOT / "tests" / "cases" / "logic" / "model_tt.svh"
 DEFAULT_RUN = ("`make calib` at tt (signoff sim signoff/kumselfcapcal.toml model --corner tt "
@@ -49,16 +48,7 @@ def read_params(path: Path):
         p = PARAM.match(line)
         if not p:
             raise ValueError(f"{path}:{n}: not a `.param name = value` line: {line!r}")
-        name, text = p[1], p[2]
-        try:
-            value = float(text)
-        except ValueError:
-            raise ValueError(f"{path}:{n}: {name} = {text!r} is not a number") from None
-        if not math.isfinite(value):
-            raise ValueError(f"{path}:{n}: {name} is not finite")
-        if name in values:
-            raise ValueError(f"{path}:{n}: {name} given twice")
-        values[name] = value
+        put_number(values, p[1], p[2], f"{path}:{n}", "given")
     missing = [n for n in ALL_NAMES if n not in values]
     if missing:
         raise ValueError(f"{path}: missing {', '.join(missing)}")
