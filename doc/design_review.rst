@@ -181,7 +181,7 @@ function fails, or the plan can't be met), moderate (a figure is wrong or a marg
      - A stuck comparator ends in a finished calibration with arbitrary codes
      - minor
      - A start-up check of the comparator after the channel select: 8 drive units on the light side (10 % worse whatever the mismatch) measured against each hold; on failure codes 0, done and the new output err (rtl/kscc_cal.sv; err carried into the calib and model decks, and the calib post script fails a record in which err rose)
-     - logic bench, cases stuck0 and stuck1: codes 0, err and done after 5 slots; 130 adversarial comparators; row logic_bench, CI run. The model calibration at tt (``make calib``) takes the check and keeps codes 9 0 0 9
+     - logic bench, cases stuck0 and stuck1: codes 0, err and done after 5 slots; 130 adversarial comparators; row logic_bench, CI run. The model calibration at tt (``make calib``) takes the check and keeps codes 9 0 0 9; in the CI run of commit 0e953cb every transistor calibration (three corners, either side heavy) passes the check (err low, checked by the calib post script) and ends at the codes of the run before the check
    * - R29
      - ca_cm and magdet reached their operating point only through ngspice's transient fallback
      - minor

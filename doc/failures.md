@@ -382,3 +382,17 @@ Symptom: pin access 67 s and detailed routing 239 s of a 368 s flow for about 60
 flow/run.sh`, 2 cores). Cause: the platform's routing tracks miss the cells' pin grid (0.48 um in x,
 0.42 um in y). Fix: flow/make_tracks.tcl (those pitches on Metal1 to Metal5) and flow/fastroute.tcl (layer
 adjustment 0.3): pin access 7 s, detailed routing 147 s, whole flow 207 s, same three figures.
+
+## 2026-12-22, model records: a clean tree stamped as one with uncommitted changes
+Symptom: doc/model_records.md of `make model-records` on a clean checkout of commit 0e953cb said "on
+0e953cb with uncommitted changes". Cause: kscc/records.py read git's status after it had written its two
+plots into doc/, so its own output made the tree dirty. Fix: the stamp is read before the plots are
+written; `python3 -m kscc.records` on the same parameters then stamped commit 412f89c alone.
+
+## 2026-12-22, datasheet: the logic's command benches stopped the generator
+Symptom: `make datasheet DS_ARGS="--root ..."` on the CI run of commit 0e953cb stopped at
+build/signoff/kumselfcapcal/spec/logic/tt/cells.spice ("missing, or not the cells file of bench logic").
+Cause: the benches logic and flow simulate no cell, and signoff writes their cells file as its one
+heading line with no line end; the generator also had no netlist words for them. Fix: that file is read
+as an empty cell list, and the two benches name their netlist (the RTL in Icarus; the RTL through the
+flow). The same command then wrote the datasheet.
