@@ -45,7 +45,7 @@ is its schematic (spice/*.spice, with junction areas and estimated wire loads). 
 says which: "drv_out extracted" means the rest of that bench is schematic; "model" is the Verilog-A model
 with its parameters from that corner's block simulations (below, Channel model). signoff's words "met on
 the schematic" mean that the configuration (kind models) has no layout of its own to judge a row on; the
-column says what was simulated. Run of 2026-12-22 on commit 0e953cb.
+column says what was simulated. Run of 2026-12-22 on commit 8523a4d.
 
 | row | figure as signoff printed it: worst value (limit) where; range over corners, heavy sides and samples | netlist |
 |---|---|---|
@@ -175,9 +175,9 @@ downward s sweep) makes the bench print failures = 7.
 Flow (`make flow`, the command bench `flow`: flow/run.sh, flow/config.mk, flow/constraint.sdc): the
 kit's stock OpenROAD flow on ihp-sg13g2 at 1.2 MHz, CORNERS = slow fast, a 5 % derate, inputs at 50 %
 and outputs at 90 % of the period, CTS_CLUSTER_SIZE 8 and CTS_BUF_DISTANCE 50, the routing tracks on
-the cells' grid. In the CI run of commit 0e953cb: 633 cells after synthesis, 680 placed and routed (68
+the cells' grid. In the CI runs of commits 0e953cb and 8523a4d: 633 cells after synthesis, 680 placed and routed (68
 flip-flops, 27 clock buffers, 76 repair buffers) plus 1253 fillers, a 185 um square die at 40 %
-utilisation, 226 s of wall time on 2 cores (207 to 282 s in the runs before). The timing margin is large
+utilisation, 226 and 241 s of wall time on 2 cores (207 to 282 s in the runs before). The timing margin is large
 at 1.2 MHz: worst setup slack 82.0 ns against an output's 90 % delay budget, worst hold slack 0.12 ns,
 0 routing violations, 0 slew, capacitance and fanout violations.
 
@@ -363,7 +363,7 @@ model's Verilog-A), Icarus Verilog 13 (with libvvp, for d_cosim's ivlng, and the
 and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (the logic's flow), KLayout 0.30 (the layout script and the kit's DRC deck), Magic and
 Netgen (extraction and LVS, through signoff), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with pip, and
 `signoff`, the sign-off command that judges every row (`signoff help`). Its last line is the verdict:
-only SIGNOFF PASS is signed off. Both configurations end SIGNOFF PASS (the CI run of commit 0e953cb);
+only SIGNOFF PASS is signed off. Both configurations end SIGNOFF PASS (the CI runs of commits 0e953cb and 8523a4d);
 signoff/pending, the list that CI prints, holds only the project's own budget of CI time.
 
 ## Layout of the repository
@@ -412,7 +412,9 @@ commit c906ee0, the same split, with no other heavy runs beside it: 50 min (`mak
 verdicts; commit 0e953cb (the logic's bench and flow, the datasheet's data files, the comparator check):
 42 min 29 s (`make check` 2545 s, the channel's spec check 2460 s; each of the six calib runs 30 to 31 min
 from its deck written to its record), with the model records (`nice -n 19`, one to four cores) beside it
-for its first 40 minutes, SIGNOFF PASS for both configurations.
+for its first 40 minutes, SIGNOFF PASS for both configurations; commit 8523a4d (shared loaders in the
+Python, docs), nothing else running: 42 min 57 s (`make check` 2575 s, the calib runs 29 to 31 min each),
+SIGNOFF PASS for both, every figure as in the run of 0e953cb.
 
 What changed in between (doc/failures.md has the profile): the level shifters lost their pre-driver
 inverters (84 MOS) and got them back (every calibration stop of this round came at a level shifter's slow
