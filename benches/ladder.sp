@@ -163,7 +163,6 @@ let dcpf = $dcmax / 1000
 echo "dc_switch_pf = $&dcpf"
 echo "step_min_cm_v = $cmmin"
 setplot new
-let lad_i = vector(400)
 let cm_v = const.lad_cm
 let code_n = const.lad_code
 let r_ohm = const.lad_r

@@ -42,13 +42,15 @@ from pathlib import Path
 
 import numpy as np
 
+from .modelfit import put_number
+
 ROOT = Path(__file__).resolve().parents[1]
 CONFIGS = ("kumselfcapcal", "drv_out")
 GENERATOR = "python3 -m kscc.datasheet"
 PNG_BYTES = 60_000  # each plot stays well under 100 kB
 
 
-class DatasheetError(Exception):
+class DatasheetError(ValueError):
     """An input that is missing, garbled or inconsistent: the datasheet is not written."""
 
 
@@ -509,12 +511,10 @@ def printed(folder, names):
         for line in log.read_text(errors="replace").splitlines():
             m = FIG.match(line)
             if m and m[1] in names:
-                if m[1] in found:
-                    raise DatasheetError(f"{folder}: {m[1]} printed twice")
                 try:
-                    found[m[1]] = float(m[2])
-                except ValueError:
-                    raise DatasheetError(f"{log}: unparsed figure {line!r}") from None
+                    put_number(found, m[1], m[2], log, "printed")
+                except ValueError as e:
+                    raise DatasheetError(str(e)) from None
     if missing := [n for n in names if n not in found]:
         raise DatasheetError(f"{folder}: no {', '.join(missing)} printed in {', '.join(l.name for l in logs)}")
     return found
@@ -844,7 +844,7 @@ def main(argv=None):
         sim_commit = Commit(args.sim_commit) if args.sim_commit else None
         sims = [sim_folder(s, sim_commit) for s in args.sim]
         md, pngs = generate(root, commit, sims, Path(args.out))
-    except DatasheetError as e:
+    except ValueError as e:  # DatasheetError, and the shared readers' errors (kscc.post, kscc.modelfit)
         print(f"datasheet: {e}", file=sys.stderr)
         return 1
     for f in [md, *pngs]:

@@ -1,8 +1,8 @@
 // kscc_cal: start-up calibration of one kumselfcapcal channel (1.2 V logic, 1.2 MHz clock).
 //
-// Picks the heavy electrode (channel select), checks the comparator, then sweeps the heavy side's drive code s (0..31) and the
-// light side's series-resistor code r (0..15) with early-stopping sweeps, probes the two diagonal
-// neighbours (s+1, r+1) and (s-1, r-1), and repeats until an iteration changes no code (at most
+// Picks the heavy electrode (channel select), checks the comparator, then sweeps the heavy side's drive
+// code s (0..31) and the light side's series-resistor code r (0..15) with early-stopping sweeps, probes
+// the two diagonal neighbours (s+1, r+1) and (s-1, r-1), and repeats until an iteration changes no code (at most
 // MAX_ITER iterations). The codes then hold and done rises.
 // The comparator check (design review R28) follows the channel select: a code that is certainly worse
 // than the best so far (S_CHK drive units on the light side: 10 % more imbalance whatever the mismatch,
@@ -92,7 +92,6 @@ module kscc_cal #(
     logic       end_iter;
     state_nx = state;
     ch_b_nx  = ch_b;
-    fail_nx  = 1'b0;
     s        = accept ? try_s : best_s;  // the best point after this slot
     r        = accept ? try_r : best_r;
     try_s_nx = s;
@@ -107,10 +106,7 @@ module kscc_cal #(
         ch_b_nx  = ~better;
         state_nx = ST_CHK1;
       end
-      ST_CHK1: begin
-        if (better) fail_nx = 1'b1;
-        else state_nx = ST_REF;
-      end
+      ST_CHK1: state_nx = ST_REF;
       ST_REF: state_nx = ST_CHK2;
       ST_S_MEAS, ST_CHK2: begin
         if (s != S_MAX) begin
@@ -186,8 +182,8 @@ module kscc_cal #(
       if ((s != iter_s || r != iter_r) && iter != 3'(MAX_ITER - 1)) state_nx = ST_S_MEAS;
       else state_nx = ST_DONE;
     end
-    // a comparator that fails its check: stop at once with codes 0
-    if (state == ST_CHK2 && better) fail_nx = 1'b1;
+    // a comparator that takes the check's worse code as better fails: stop at once with codes 0
+    fail_nx = check && better;
     if (fail_nx) begin
       state_nx = ST_DONE;
       try_s_nx = 5'd0;
