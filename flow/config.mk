@@ -24,7 +24,7 @@ export HOLD_SLACK_MARGIN = 0.1
 # arrival, so the SDC needs no second reading once the tree is built: the flow's own timing repair after
 # clock tree synthesis stands (no SKIP_CTS_REPAIR_TIMING, no POST_CTS_TCL). In flow/run.sh it found 8
 # endpoints fed by the inputs inside the hold margin, the worst at -0.028 ns (rst_n into a register's
-# reset; cmp into ch_b), and mended them with one hold buffer.
+# reset; cmp into ch_b), and mended them with one hold buffer (before the reset synchroniser).
 
 # Liberty's fanout limit of 8 binds the clock tree too: at most 8 registers a leaf buffer, and a
 # buffer every 50 um on the trunk. On this 144 um core, 100 um put no buffer between the root and the
@@ -33,10 +33,11 @@ export HOLD_SLACK_MARGIN = 0.1
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 50
 
-# A small square die sized from the synthesised cells: 575 cells (64 registers), 8431 um2, at 40 % of
-# the core leave room for the clock tree, port and hold buffers and routing: a core of 144 um by 144 um
-# and, with the platform's 17.5 um margin for the power ring, a die of 180 um by 180 um (flow/run.sh on
-# rtl/kscc_cal.sv as of this file). The core follows the cell count as the logic grows.
+# A small square die sized from the synthesised cells: 633 cells (68 registers), 9055 um2, at 40 % of
+# the core leave room for the clock tree, port and hold buffers and routing: a core of about 149 um
+# square and, with the platform's 17.5 um margin for the power ring, a die of about 185 um square (the
+# flow bench in the CI run of commit 8523a4d; 575 cells and a 180 um die before the comparator check and
+# the reset synchroniser). The core follows the cell count as the logic grows.
 export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 

@@ -15,7 +15,8 @@ set_timing_derate -late 1.05
 
 set data_inputs [all_inputs -no_clocks]
 
-# Inputs (cmp from the comparator through ls_dn, rst_n from the controller's clock domain):
+# Inputs (cmp from the comparator through ls_dn; rst_n, asynchronous, into the logic's two-flip-flop
+# reset synchroniser, whose recovery check these budgets also set):
 # -max 50 %: the comparator is strobed by cmp_clk one clock edge after the register launches it, and
 #   its result crosses ls_up and ls_dn (at most 50 ns each, 6 % of a clock: spice/ls_up.spice,
 #   spice/ls_dn.spice) plus its own decision, so it settles well inside half a clock; the logic keeps
