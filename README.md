@@ -45,7 +45,7 @@ is its schematic (spice/*.spice, with junction areas and estimated wire loads). 
 says which: "drv_out extracted" means the rest of that bench is schematic; "model" is the Verilog-A model
 with its parameters from that corner's block simulations (below, Channel model). signoff's words "met on
 the schematic" mean that the configuration (kind models) has no layout of its own to judge a row on; the
-column says what was simulated. Run of 2026-12-22 on commit 8523a4d.
+column says what was simulated. Run of 2026-12-22 on commit dbdf7ec.
 
 | row | figure as signoff printed it: worst value (limit) where; range over corners, heavy sides and samples | netlist |
 |---|---|---|
@@ -69,8 +69,8 @@ column says what was simulated. Run of 2026-12-22 on commit 8523a4d.
 | driver_thd_mismatch | -51.3903 dBc (at most -36) at tt sample 1; 10 values from -55.44 to -51.39 | drv_out extracted |
 | logic_bench | 0 (at most 0) at tt | logic (Icarus, behavioural channel at tt) |
 | logic_reset | 0 (at most 0) at tt | logic (Icarus) |
-| flow_setup | 81.9985 ns (at least 0) at tt | logic, routed (stock OpenROAD flow, slow and fast Liberty) |
-| flow_hold | 0.1235 ns (at least 0) at tt | logic, routed (stock OpenROAD flow, slow and fast Liberty) |
+| flow_setup | 82.0865 ns (at least 0) at tt | logic, routed (stock OpenROAD flow, slow and fast Liberty) |
+| flow_hold | 0.1238 ns (at least 0) at tt | logic, routed (stock OpenROAD flow, slow and fast Liberty) |
 | flow_routing | 0 (at most 0) at tt | logic, routed (stock OpenROAD flow, slow and fast Liberty) |
 
 The project's own rows (design-review findings kept as rows; doc/design_review.rst), same run:
@@ -175,11 +175,12 @@ downward s sweep) makes the bench print failures = 7.
 Flow (`make flow`, the command bench `flow`: flow/run.sh, flow/config.mk, flow/constraint.sdc): the
 kit's stock OpenROAD flow on ihp-sg13g2 at 1.2 MHz, CORNERS = slow fast, a 5 % derate, inputs at 50 %
 and outputs at 90 % of the period, CTS_CLUSTER_SIZE 8 and CTS_BUF_DISTANCE 50, the routing tracks on
-the cells' grid. In the CI runs of commits 0e953cb and 8523a4d: 633 cells after synthesis, 680 placed and routed (68
-flip-flops, 27 clock buffers, 76 repair buffers) plus 1253 fillers, a 185 um square die at 40 %
-utilisation, 226 and 241 s of wall time on 2 cores (207 to 282 s in the runs before). The timing margin is large
-at 1.2 MHz: worst setup slack 82.0 ns against an output's 90 % delay budget, worst hold slack 0.12 ns,
-0 routing violations, 0 slew, capacitance and fanout violations.
+the cells' grid. In the CI run of commit dbdf7ec: 673 cells after synthesis, 728 placed and routed (68
+flip-flops, 21 clock buffers, 85 repair buffers) plus 1282 fillers, a 188 um square die at 40 %
+utilisation, 258 s of wall time on 2 cores (commits 0e953cb and 8523a4d, before the comparator check's
+failure was written as one condition: 633 cells, 680 placed, 226 and 241 s; 207 to 282 s in the runs
+before). The timing margin is large at 1.2 MHz: worst setup slack 82.1 ns against an output's 90 % delay
+budget, worst hold slack 0.12 ns, 0 routing violations, 0 slew, capacitance and fanout violations.
 
 ### Drawn output stage (drv_out)
 
@@ -363,7 +364,7 @@ model's Verilog-A), Icarus Verilog 13 (with libvvp, for d_cosim's ivlng, and the
 and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (the logic's flow), KLayout 0.30 (the layout script and the kit's DRC deck), Magic and
 Netgen (extraction and LVS, through signoff), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with pip, and
 `signoff`, the sign-off command that judges every row (`signoff help`). Its last line is the verdict:
-only SIGNOFF PASS is signed off. Both configurations end SIGNOFF PASS (the CI runs of commits 0e953cb and 8523a4d);
+only SIGNOFF PASS is signed off. Both configurations end SIGNOFF PASS (the CI runs of commits 0e953cb, 8523a4d and dbdf7ec);
 signoff/pending, the list that CI prints, holds only the project's own budget of CI time.
 
 ## Layout of the repository
@@ -414,7 +415,9 @@ verdicts; commit 0e953cb (the logic's bench and flow, the datasheet's data files
 from its deck written to its record), with the model records (`nice -n 19`, one to four cores) beside it
 for its first 40 minutes, SIGNOFF PASS for both configurations; commit 8523a4d (shared loaders in the
 Python, docs), nothing else running: 42 min 57 s (`make check` 2575 s, the calib runs 29 to 31 min each),
-SIGNOFF PASS for both, every figure as in the run of 0e953cb.
+SIGNOFF PASS for both, every figure as in the run of 0e953cb; commit dbdf7ec (the check's failure as one
+condition, comments): 42 min 4 s (`make check` 2522 s), SIGNOFF PASS for both, every channel figure as
+before but the flow's (setup 82.09 ns, hold 0.1238 ns).
 
 What changed in between (doc/failures.md has the profile): the level shifters lost their pre-driver
 inverters (84 MOS) and got them back (every calibration stop of this round came at a level shifter's slow
