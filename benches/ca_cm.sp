@@ -65,7 +65,7 @@ RSHI shis SHI 1k
 RSLO SLO VSS 1k
 * charge amplifier, closed as in the channel; 0 V sources at its output pins (VMOP, VMON: output
 * currents) and in the feedback far ends (VIA, VIB); all four set only for the gm sweeps
-XCA VDDM VSS XA XB VOPI VONI VCM IB_CA FA FB CMC CMC ca
+XCA VDDM VSS XA XB VOPI VONI VCM IB_CA FA FB CMC CMC VSS VDDM ca
 VMOP VOPI VOP SIN(0 0 250k 0 0 0)
 VMON VONI VON SIN(0 0 250k 0 0 0)
 VIA VON FA SIN(0 0 250k 0 0 0)

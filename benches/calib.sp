@@ -54,7 +54,7 @@ CCLK clk 0 10f
 * the channel
 X1 vdd vddl 0 iref vdrv pad_a pad_b vop von ha hb
 + lsa0 lsa1 lsa2 lsa3 lsa4 lsb0 lsb1 lsb2 lsb3 lsb4 lra0 lra1 lra2 lra3 lrb0 lrb1 lrb2 lrb3
-+ lpkrst lpksel lcmpclk lcmp channel
++ lpkrst lpksel lcmpclk lhold lcmp channel
 
 * panel: electrode A and B, mismatch and touch behind Rp through bench switches
 RPA pad_a ea 1380
@@ -77,11 +77,11 @@ AIN [clk lcmp] [dclk dcmp] tologic
 .model tologic adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=1n fall_delay=1n
 ALOG [dclk dcmp]
 + [dsa4 dsa3 dsa2 dsa1 dsa0 dsb4 dsb3 dsb2 dsb1 dsb0 dra3 dra2 dra1 dra0 drb3 drb2 drb1 drb0
-+  dpkrst dpksel dcmpclk ddone drstn dmis dtouch dwin2 dwin1 dwin0 dfin derr] calib
++  dpkrst dpksel dcmpclk dhold ddone drstn dmis dtouch dwin2 dwin1 dwin0 dfin derr] calib
 .model calib d_cosim simulation="ivlng" sim_args=["calib_top.vvp"]
 AOUT [dsa0 dsa1 dsa2 dsa3 dsa4 dsb0 dsb1 dsb2 dsb3 dsb4 dra0 dra1 dra2 dra3 drb0 drb1 drb2 drb3
-+     dpkrst dpksel dcmpclk]
-+    [sa0 sa1 sa2 sa3 sa4 sb0 sb1 sb2 sb3 sb4 ra0 ra1 ra2 ra3 rb0 rb1 rb2 rb3 pkrst pksel cmpclk] fromlogic
++     dpkrst dpksel dcmpclk dhold]
++    [sa0 sa1 sa2 sa3 sa4 sb0 sb1 sb2 sb3 sb4 ra0 ra1 ra2 ra3 rb0 rb1 rb2 rb3 pkrst pksel cmpclk hold] fromlogic
 ASEQ [ddone drstn dmis dtouch dwin0 dwin1 dwin2 dfin derr] [done rstn mis touch win0 win1 win2 fin err] fromlogic
 .model fromlogic dac_bridge out_low=0 out_high={vddl} out_undef=0 t_rise=2n t_fall=2n
 R0 sa0 lsa0 500
@@ -105,6 +105,7 @@ R17 rb3 lrb3 500
 R18 pkrst lpkrst 500
 R19 pksel lpksel 500
 R20 cmpclk lcmpclk 500
+R21 hold lhold 500
 RLD1 done 0 1Meg
 RLD2 fin 0 1Meg
 RLD3 err 0 1Meg

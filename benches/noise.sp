@@ -33,7 +33,7 @@ XOUT VDD 0 PG NG XA XB lo hi lo hi lo hib lob hib lob hib lo lo lo lo lo hib hib
 * r_a = 0, r_b = 9 (bits 0, 3)
 XPIRA VDD 0 XA PAD_A lo lo lo lo hib hib hib hib pir
 XPIRB VDD 0 XB PAD_B hi lo lo hi lob hib hib lob pir
-XCA VDD 0 XA XB VOP VON VCM ibca VON VOP CMC CMC ca
+XCA VDD 0 XA XB VOP VON VCM ibca VON VOP CMC CMC 0 VDD ca
 XMD VDD 0 VOP VON lo lo lo HA HB ibmd magdet
 VHI his 0 {vdd}
 RHI his hi 1k

@@ -28,7 +28,7 @@ RCC cc_s cc 500
 
 X1 vdd vddl 0 iref vdrv pad_a pad_b vop von ha hb
 + lo hi lo hi lo lo lo lo lo lo lo lo lo lo hi lo lo hi
-+ pr lo cc lcmp channel
++ pr lo cc lo lcmp channel
 
 RPA pad_a ea 1380
 CPA ea 0 313.6p

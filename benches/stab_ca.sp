@@ -56,7 +56,7 @@ RSLO SLO VSS 1k
 * device under test; the CM loop closed (CMO = CMI), the differential loop broken at FA/FB
 XAMP VDD VSS XA XB VOP VON VCM IB_CA FA FB CMC CMC NC PC ca_amp
 * the ca's DC servo, as inside ca; its integrator node SV frozen for AC by 1 uF (open at DC)
-XSRV VDD VSS XA XB VOP VON IB_CA NC PC SV SV ca_servo
+XSRV VDD VSS XA XB VOP VON IB_CA NC PC SV SV VSS VDD ca_servo
 CFRZ SV VSS 1u
 VIA VON FA DC 0 AC 0.5
 VIB VOP FB DC 0 AC 0.5 180

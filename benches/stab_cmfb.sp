@@ -47,7 +47,7 @@ VSHI shis 0 {vdd}
 RSHI shis SHI 1k
 RSLO SLO VSS 1k
 * device under test; the differential loop closed (FA = VON, FB = VOP), the CM loop broken at CMO/CMI
-XCA VDD VSS XA XB VOP VON VCM IB_CA VON VOP CMO CMI ca
+XCA VDD VSS XA XB VOP VON VCM IB_CA VON VOP CMO CMI VSS VDD ca
 VINJ CMO CMI DC 0 AC 1
 IINJ 0 CMI DC 0 AC 0
 * output loads: the magnitude detector (holding) and wire estimates as in the channel

@@ -74,7 +74,7 @@ RPB PADB ELB 1380
 CPB ELB 0 280p
 
 * charge amplifier, feedback tied as in the channel
-XCA VDD 0 XA XB VOP VON VCM ibca VON VOP CMO CMO ca
+XCA VDD 0 XA XB VOP VON VCM ibca VON VOP CMO CMO 0 VDD ca
 
 .control
 set num_threads=1

@@ -63,7 +63,7 @@ RSLO SLO VSS 1k
 * device under test: the ca's amplifier with its loops closed as in the channel, and its DC servo with the
 * loop broken at the integrator node (VINJ, IINJ); the servo's outputs through the meters VMA, VMB
 XAMP VDD VSS XA XB VOP VON VCM IB_CA VON VOP CMC CMC NC PC ca_amp
-XSRV VDD VSS XAS XBS VOP VON IB_CA NC PC SO SI ca_servo
+XSRV VDD VSS XAS XBS VOP VON IB_CA NC PC SO SI VSS VDD ca_servo
 VMA XA XAS DC 0
 VMB XB XBS DC 0
 VINJ SO SI DC 0 AC 1

@@ -43,6 +43,7 @@ module kscc_cal #(
     output logic       pk_rst,   // reset the written hold capacitor
     output logic       pk_sel,   // which hold is written (0: A)
     output logic       cmp_clk,  // comparator strobe
+    output logic       servo_hold, // hold the charge amplifier's DC servo (from reset release to done)
     output logic       done,
     output logic       err       // the comparator check failed: codes 0 (with done)
 );
@@ -254,6 +255,7 @@ module kscc_cal #(
       r_b     <= '0;
       pk_rst  <= 1'b0;
       cmp_clk <= 1'b0;
+      servo_hold <= 1'b0;
       done    <= 1'b0;
       err     <= 1'b0;
     end else begin
@@ -263,6 +265,7 @@ module kscc_cal #(
       r_b     <= (!ch_b && !check) ? try_r : 4'd0;
       pk_rst  <= (state != ST_DONE) && (cnt == 6'(T_RST - 1));
       cmp_clk <= (state != ST_DONE) && (cnt == 6'(T_STROBE - 1));
+      servo_hold <= (state != ST_DONE);
       done    <= (state == ST_DONE);
       err     <= fail;
     end

@@ -11,6 +11,7 @@
 *   VOP, VON  outputs, common mode held at VCM; load: magdet, the feedback networks, the servo's gates
 *   VCM       input: VDD/2 from bias (CMFB reference, gate load only)
 *   IB        input: 10 uA sunk by bias; ends in the PMOS diode MPB0, the only bias of this block
+*   HOLD, HOLDB  3.3 V levels from ls_up: HOLD high opens the DC servo's integrator (held value kept)
 *   FA, FB    far ends of the feedback networks (RFB || CFB to XA, XB); the channel ties FA = VON, FB = VOP
 *   CMO       output of the CMFB amplifier (diode MD2), CMI the gates it controls (sinks MNS1/2); the channel
 *             ties CMO = CMI. FA/FB and CMO/CMI are the loop breaks of benches stab_ca and stab_cmfb; the
@@ -29,11 +30,11 @@
 * sweep at tt) and the output CM current does not move when the tail moves from one pair to the other.
 * Supply current at tt (DC sweep of the input CM, stab_servo's loads): the amplifier 508 uA (input CM below
 * 1.45 V) to 727 uA (above 1.85 V), the servo 91 uA.
-.subckt ca VDD VSS XA XB VOP VON VCM IB FA FB CMO CMI
+.subckt ca VDD VSS XA XB VOP VON VCM IB FA FB CMO CMI HOLD HOLDB
 * the amplifier (folded cascode, feedback networks, CMFB) and its differential DC servo; the servo's
 * integrator output SV drives its output stage directly (the loop break of bench stab_servo)
 XAMP VDD VSS XA XB VOP VON VCM IB FA FB CMO CMI NC PC ca_amp
-XSRV VDD VSS XA XB VOP VON IB NC PC SV SV ca_servo
+XSRV VDD VSS XA XB VOP VON IB NC PC SV SV HOLD HOLDB ca_servo
 .ends ca
 
 .subckt ca_amp VDD VSS XA XB VOP VON VCM IB FA FB CMO CMI NC PC
@@ -151,7 +152,7 @@ XCL1  VOP VSS cap_cmim w=20e-6 l=20e-6
 XCL2  VON VSS cap_cmim w=20e-6 l=20e-6
 .ends ca_amp
 
-.subckt ca_servo VDD VSS XA XB VOP VON IB NC PC SO SI
+.subckt ca_servo VDD VSS XA XB VOP VON IB NC PC SO SI HOLD HOLDB
 * Differential DC servo (design review R10, R19; architecture, DC path of the driver's differential
 * current). The driver's output units leave 1..4 uA of DC between XA and XB (first cut, 5 samples at tt)
 * whose only path was RFB: 0.8..1.6 V at VOP - VON. This loop senses VOP - VON with gates only,
@@ -218,12 +219,16 @@ XSCB  SKB PC  SDB SDB sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd
 * (I_A - I_B)/16 = 2 Vd/(16 (RS + 2/gm)): G1 = 120 nS per volt of VOP - VON
 XSDA  SKA SKA VSS VSS sg13_hv_nmos w=16u l=16u ng=16 as=3.34p ad=3.04p ps=24.68u pd=22.08u
 XSDB  SKB SKB VSS VSS sg13_hv_nmos w=16u l=16u ng=16 as=3.34p ad=3.04p ps=24.68u pd=22.08u
-XSDA1 SO  SKA VSS VSS sg13_hv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSDA1 SOI SKA VSS VSS sg13_hv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSDB1 SPE SKB VSS VSS sg13_hv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * PMOS mirror 1:1, 2 um / 16 um at 0.245 uA (gm/ID 5.1); the copies' VDS differ (1.3 V against 2.3 V),
 * which leaves about 14 mV of systematic offset at the CA output (tt), against the 0.3 V budget
 XSPE  SPE SPE VDD VDD sg13_hv_pmos w=2u l=16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSPE1 SO  SPE VDD VDD sg13_hv_pmos w=2u l=16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSPE1 SOI SPE VDD VDD sg13_hv_pmos w=2u l=16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* hold switch: SOI off the integrator while HOLD is high (calibration), so that a code step's charge on
+* CFB leaves no slow tail; minimum size, about 0.1 mV of charge on XSCI at either edge
+XSHN  SOI HOLDB SO VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSHP  SOI HOLD  SO VDD sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * integrating capacitor, 12 pF (cmim 89.4 um square), SO to NC
 XSCI  SO  NC  cap_cmim w=89.4e-6 l=89.4e-6
 *

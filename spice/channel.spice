@@ -8,11 +8,11 @@
 *   PAD_A PAD_B   electrode pads (panel behind them)
 *   VOP VON       charge-amplifier outputs (observed by benches)
 *   HA HB         hold capacitor levels of the magnitude detector (observed by benches)
-*   LSA0..4 LSB0..4 LRA0..3 LRB0..3 LPKRST LPKSEL LCMPCLK   1.2 V logic inputs (codes and timing)
+*   LSA0..4 LSB0..4 LRA0..3 LRB0..3 LPKRST LPKSEL LCMPCLK LHOLD   1.2 V logic inputs (codes, timing, servo hold)
 *   LCMP          1.2 V logic output: comparator result, 1 when HA > HB
 .subckt channel VDD VDDL VSS IREF VDRV PAD_A PAD_B VOP VON HA HB
 + LSA0 LSA1 LSA2 LSA3 LSA4 LSB0 LSB1 LSB2 LSB3 LSB4 LRA0 LRA1 LRA2 LRA3 LRB0 LRB1 LRB2 LRB3
-+ LPKRST LPKSEL LCMPCLK LCMP
++ LPKRST LPKSEL LCMPCLK LHOLD LCMP
 * bias: 10 uA to each biased block, VCM = VDD/2
 XBIAS VDD VSS IREF IB_DRV IB_CA IB_MD VCM bias
 * ICMFB driver: OTA senses the CM of XA/XB against VDRV and drives the shared gates PG/NG of both
@@ -24,12 +24,12 @@ XOUT VDD VSS PG NG XA XB SA0 SA1 SA2 SA3 SA4 SAB0 SAB1 SAB2 SAB3 SAB4
 XPIRA VDD VSS XA PAD_A RA0 RA1 RA2 RA3 RAB0 RAB1 RAB2 RAB3 pir
 XPIRB VDD VSS XB PAD_B RB0 RB1 RB2 RB3 RBB0 RBB1 RBB2 RBB3 pir
 * charge amplifier; feedback far ends and the CMFB loop closed here (loop-break points for benches)
-XCA VDD VSS XA XB VOP VON VCM IB_CA VON VOP CMC CMC ca
+XCA VDD VSS XA XB VOP VON VCM IB_CA VON VOP CMC CMC HOLD HOLDB ca
 * magnitude detector and comparator
 XMD VDD VSS VOP VON PKRST PKSEL CMPCLK HA HB IB_MD magdet
 XCMP VDD VSS HA HB CMPCLK CMPO comp
 XLSD VDD VDDL VSS CMPO LCMP LCMPB ls_dn
-* level shifters 1.2 V -> 3.3 V: 5 + 5 drive bits, 4 + 4 resistor bits, PK_RST, PK_SEL, CMP_CLK
+* level shifters 1.2 V -> 3.3 V: 5 + 5 drive bits, 4 + 4 resistor bits, PK_RST, PK_SEL, CMP_CLK, HOLD
 XLSA0 VDD VDDL VSS LSA0 SA0 SAB0 ls_up
 XLSA1 VDD VDDL VSS LSA1 SA1 SAB1 ls_up
 XLSA2 VDD VDDL VSS LSA2 SA2 SAB2 ls_up
@@ -51,6 +51,7 @@ XLRB3 VDD VDDL VSS LRB3 RB3 RBB3 ls_up
 XLPR  VDD VDDL VSS LPKRST PKRST PKRSTB ls_up
 XLPS  VDD VDDL VSS LPKSEL PKSEL PKSELB ls_up
 XLCC  VDD VDDL VSS LCMPCLK CMPCLK CMPCLKB ls_up
+XLHS  VDD VDDL VSS LHOLD HOLD HOLDB ls_up
 * estimated wire loads (kit cparasitic), long nets of a first floorplan outside the drawn output stage:
 * driver outputs to the ladders and the CA inputs (about 300 um of Metal2-3), the CA outputs to the
 * detector, the ladder-to-pad runs. The output gates PG/NG across both output arrays are drawn now:

@@ -44,7 +44,7 @@ RDRV vdrv_s vdrv 50
 * the channel
 X1 vdd vddl 0 iref vdrv pad_a pad_b vop von ha hb
 + lsa0 lsa1 lsa2 lsa3 lsa4 lsb0 lsb1 lsb2 lsb3 lsb4 lra0 lra1 lra2 lra3 lrb0 lrb1 lrb2 lrb3
-+ lpkrst lpksel lcmpclk lcmp channel
++ lpkrst lpksel lcmpclk lhold lcmp channel
 
 * panel: electrode A and B, the 12 % on A switched in, the touch switched off
 RPA pad_a ea 1380
@@ -85,6 +85,7 @@ R17 hi lrb3 500
 R18 0 lpkrst 500
 R19 0 lpksel 500
 R20 0 lcmpclk 500
+R21 0 lhold 500
 
 .control
 set num_threads=1

@@ -34,7 +34,7 @@ XBIAS VDD VSS IREF IB_DRV IB_CA IB_MD VCM bias
 
 * the amplifier and its servo, loops closed as in the channel, meters at the loop-break points
 XAMP VDD VSS XA XB VOP VON VCM IB_CA FA FB CMC CMC NC PC ca_amp
-XSRV VDD VSS XAS XBS VOP VON IB_CA NC PC SV SV ca_servo
+XSRV VDD VSS XAS XBS VOP VON IB_CA NC PC SV SV VSS VDD ca_servo
 VFA VON FA 0
 VFB VOP FB 0
 VMA XA XAS 0

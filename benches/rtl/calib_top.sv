@@ -12,6 +12,7 @@ module calib_top (
     output logic       pk_rst,
     output logic       pk_sel,
     output logic       cmp_clk,
+    output logic       servo_hold,
     output logic       done,
     output logic       rst_n,
     output logic       mis_on,
@@ -20,7 +21,7 @@ module calib_top (
     output logic       fin,
     output logic       err
 );
-  kscc_cal cal (.clk, .rst_n, .cmp, .s_a, .s_b, .r_a, .r_b, .pk_rst, .pk_sel, .cmp_clk, .done, .err);
+  kscc_cal cal (.clk, .rst_n, .cmp, .s_a, .s_b, .r_a, .r_b, .pk_rst, .pk_sel, .cmp_clk, .servo_hold, .done, .err);
   calib_seq seq (.clk, .done, .rst_n, .mis_on, .touch_on, .win, .fin);
 
   // progress in the run's log (`make calib-tr` prints these lines while the run goes on): the simulated
