@@ -1,16 +1,15 @@
 magdet: equal detection windows, hold droop, CM-ripple rejection, gain and a 5 mV comparator decision
 * What it measures (own rows, no locked row): magdet with comp on its hold capacitors and ls_dn on comp's
-* output, five 35 us slots in the calibration logic's timing (rtl/kscc_cal.sv, clock 1.2 MHz, tc = 0.833 us):
-* new codes (the differential peak) at clock 1, PK_RST high during clock 23, CMP_CLK high during clock 40,
-* the logic reads the comparator at the end of clock 41, PK_SEL toggles at the slot end when the trial
-* is accepted (the written hold becomes the best: roles swap). A slot is 5.25 drive periods, so the drive
-* phase moves 90 degrees a slot, as in the channel. Slots, with the bench's PK_SEL as the logic sets it:
+* output, five 40 us slots in the calibration logic's timing (rtl/kscc_cal.sv, clock 1.2 MHz, tc = 0.833 us):
+* new codes (the differential peak) at clock 1, PK_RST high during clock 29, CMP_CLK high during clock 46,
+* the logic reads the comparator at the end of clock 47, PK_SEL toggles at the slot end when the trial
+* is accepted (the written hold becomes the best: roles swap). A slot is 6 drive periods, so every slot
+* sees the same drive phase, as in the channel. Slots, with the bench's PK_SEL as the logic sets it:
 *   slot 0  PK_SEL = 0, differential peak PK: HA written (forced, accepted: PK_SEL toggles)
 *   slot 1  PK_SEL = 1, peak PK: HB written; an equal-magnitude trial against the best in HA (rejected)
 *   slot 2  PK_SEL = 1, peak PK + D: HB written, strobe (HA < HB: the comparator must say 0; rejected)
 *   slot 3  PK_SEL = 1, peak PK - D: HB written, strobe (HA > HB: it must say 1; accepted, toggles)
-*   slot 4  PK_SEL = 0, peak PK plus 20 mV of 150 kHz CM ripple (in phase) on VOP and VON: HA written at
-*           the drive phase of slot 0
+*   slot 4  PK_SEL = 0, peak PK plus 20 mV of 150 kHz CM ripple (in phase) on VOP and VON: HA written
 * Figures (mV unless named; "at the strobe" is 5 ns before CMP_CLK rises at the level shifter's input):
 *   held_v       HA at slot 0's strobe, V: the held level at peak PK (the header table of spice/magdet.spice
 *                from `--at pk=...`)
@@ -46,7 +45,7 @@ magdet: equal detection windows, hold droop, CM-ripple rejection, gain and a 5 m
 .param pk = 0.1
 .param d = 0.0105
 .param tc = {1/1.2e6}
-.param ts = {42/1.2e6}
+.param ts = {48/1.2e6}
 
 * supplies, ramped from zero; bias reference
 VDD  vdd_s  0 pwl(0 0 5u {vdd})
@@ -67,9 +66,9 @@ ROP  vops vop 200
 RON  vons von 200
 
 * the logic's outputs (1.2 V, 2 ns edges, through 500 ohm) into ls_up as in the channel:
-* PK_RST during clock 23, CMP_CLK during clock 40, PK_SEL 0 / 1 / 1 / 1 / 0 (toggles at slot ends)
-VRST rstl 0 pulse(0 {vddl} {23*tc} 2n 2n {tc-2n} {ts})
-VCLK clkl 0 pulse(0 {vddl} {40*tc} 2n 2n {tc-2n} {ts})
+* PK_RST during clock 29, CMP_CLK during clock 46, PK_SEL 0 / 1 / 1 / 1 / 0 (toggles at slot ends)
+VRST rstl 0 pulse(0 {vddl} {29*tc} 2n 2n {tc-2n} {ts})
+VCLK clkl 0 pulse(0 {vddl} {46*tc} 2n 2n {tc-2n} {ts})
 VSEL sell 0 pwl(0 0 {ts} 0 {ts+2n} {vddl} {4*ts} {vddl} {4*ts+2n} 0)
 RRST rstl lrst 500
 RCLK clkl lclk 500
@@ -86,10 +85,10 @@ CLD  dout 0 0.2p
 .control
 set num_threads=1
 save ha hb clk cout dout amp vdd vddl
-tran 2n 175u 0 10n uic
+tran 2n 200u 0 10n uic
 linearize v(ha) v(hb) v(clk) v(cout) v(dout) v(amp) v(vdd) v(vddl)
 let tc = 1/1.2e6
-let tsl = 42 * tc
+let tsl = 48 * tc
 let dt = 2e-9
 let vh = v(vdd)[length(v(ha)) - 1] / 2
 let vl = v(vddl)[length(v(ha)) - 1]
@@ -105,8 +104,8 @@ let tdl = vector(5)
 let chg = vector(5)
 let k = 0
 while k < 5
-  let i1 = floor((k * tsl + 40 * tc - 5e-9) / dt)
-  let i2 = floor((k * tsl + 41.5 * tc) / dt)
+  let i1 = floor((k * tsl + 46 * tc - 5e-9) / dt)
+  let i2 = floor((k * tsl + 47.5 * tc) / dt)
   let ie = floor(((k + 1) * tsl - 5e-9) / dt)
   if sel[k] = 0
     let hw[k] = v(ha)[i1]
@@ -123,7 +122,7 @@ while k < 5
   let dec[k] = v(dout)[ie]
   * delay: from CMP_CLK's logic edge, count the 2 ns samples before comp's CLK crosses VDD/2 (200 ns
   * window) and before OUT comes within VDD/2 of where it ends (300 ns window); +- 1 ns
-  let i0 = floor((k * tsl + 40 * tc) / dt)
+  let i0 = floor((k * tsl + 46 * tc) / dt)
   let wc = v(clk)[i0, i0 + 100]
   let wo = v(cout)[i0, i0 + 150]
   let nc = mean(wc lt vh) * length(wc)
@@ -164,8 +163,8 @@ let droop_mv = (v(ha)[ib] - v(ha)[ia]) * 1000
 let cm_err_mv = (hw[4] - hw[0]) * 1000
 let rep_mv = (hw[1] - hw[0]) * 1000
 let step_mv = step * 1000
-let i2s = floor((2 * tsl + 40 * tc) / dt)
-let i3s = floor((3 * tsl + 40 * tc) / dt)
+let i2s = floor((2 * tsl + 46 * tc) / dt)
+let i3s = floor((3 * tsl + 46 * tc) / dt)
 let g = (hw[2] - hw[3]) / (v(amp)[i2s] - v(amp)[i3s])
 let dh2 = abs(hw[2] - hh[2]) * 1000
 let dh3 = abs(hw[3] - hh[3]) * 1000

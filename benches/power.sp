@@ -2,7 +2,7 @@ power: mean supply power of the whole channel with the panel and the drive on
 * Row: power (power.total_mw, max 6 mW, tt). Own figures: vdd_mw, vddl_mw.
 * The whole channel with the 12 % panel (electrode A 313.6 pF, B 280 pF, each behind 1380 ohm), fixed
 * near-optimal codes s_a = 10, r_b = 9, the 150 kHz 2.4 Vpp drive through 50 ohm, and the detector and
-* comparator running as in calibration (PK_RST one clock and CMP_CLK one clock every 35 us slot, from
+* comparator running as in calibration (PK_RST one clock and CMP_CLK one clock every 40 us slot, from
 * 1.2 V pulse sources with 2 ns edges through 500 ohm). The run starts from zero (uic) with both supplies
 * ramping up in 5 us, so every latch takes its designed power-up state (a DC operating point of the
 * whole channel, latches and floating hold capacitors included, converged in one run and not in the
@@ -21,9 +21,9 @@ VHI hi_s 0 {vddl}
 RHI hi_s hi 500
 VLO lo_s 0 0
 RLO lo_s lo 500
-VPR pr_s 0 pulse(0 {vddl} 20u 2n 2n 831.333n 35u)
+VPR pr_s 0 pulse(0 {vddl} 24.1667u 2n 2n 831.333n 40u)
 RPR pr_s pr 500
-VCC cc_s 0 pulse(0 {vddl} 33.333u 2n 2n 831.333n 35u)
+VCC cc_s 0 pulse(0 {vddl} 38.3333u 2n 2n 831.333n 40u)
 RCC cc_s cc 500
 
 X1 vdd vddl 0 iref vdrv pad_a pad_b vop von ha hb

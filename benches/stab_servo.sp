@@ -181,10 +181,19 @@ let vd = v(VOP) - v(VON)
 let vda = abs(vd)
 let tset = 1
 let vd_pk_v = 0
-meas tran tset when vda=0.02 cross=last > /dev/null
+let vd_end = 1
+meas tran tset when vda=0.02 fall=last > /dev/null
 meas tran vd_pk_v max vda > /dev/null
+meas tran vd_end find vda at=300u > /dev/null
 let settle_us = tset*1e6
+* a servo that never settles must fail: the last fall below 20 mV counts only if the output ends there
+if vd_end ge 0.02
+  let settle_us = 1e6
+  echo "Error: |VOP - VON| = $&vd_end V at 300 us, not settled"
+end
+let vd_end_mv = vd_end*1e3
 echo "settle_us = $&settle_us"
+echo "vd_end_mv = $&vd_end_mv"
 echo "vd_pk_v = $&vd_pk_v"
 .endc
 .end
