@@ -153,7 +153,7 @@ def test_sim_deck_must_be_the_deck_of_the_commit(tmp_path):
 def test_pins_of_the_channel_and_logic():
     commit = ds.Commit("HEAD")
     described, ports = ds.channel_pins(commit.read("spice/channel.spice"))
-    assert "LCMP" in ports and "IREF" in ports and len(ports) == 33
+    assert "LCMP" in ports and "LHOLD" in ports and "IREF" in ports and len(ports) == 34
     pins = {p["name"]: p for p in ds.logic_pins(commit.read("rtl/kscc_cal.sv"))}
     assert pins["s_a"]["width"] == "[4:0]" and pins["s_a"]["dir"] == "output"
     assert pins["err"]["what"] == "the comparator check failed: codes 0 (with done)"
