@@ -36,12 +36,14 @@ CA_F_LOW = 1.5  # Hz, the low frequency of the gain and the first point of param
 CA_F_SERVO = 1.5e3  # Hz, where the servo's current is read: an integrator there (its leak corner is near 20 Hz)
 DRV_F_FIT = 1.5e6  # Hz, G(f) is fitted up to here (10 x the drive; the next pole is above 10 MHz)
 CMP_HOLD_LEVEL_PEAK = 0.1  # V, the detector's peak whose held level is the comparator's input level
+DRIVE_CM, DRIVE_PEAK = 1.65, 1.2  # V, the drive sine's level and amplitude (the common mode of XA, XB)
 
 # parameter names in the interface's order
 DRV_NAMES = ([f"drv_wa{k}" for k in range(5)] + [f"drv_wb{k}" for k in range(5)]
-             + ["drv_g0", "drv_fp", "drv_go"])
-PIR_NAMES = (["pir_r0"] + [f"pir_rs{k}" for k in range(4)] + ["pir_c0"] + [f"pir_cs{k}" for k in range(4)])
-CA_NAMES = ["ca_rfb", "ca_cfb", "ca_a0", "ca_fu", "ca_vsat", "ca_fservo", "ca_vcm"]
+             + ["drv_g0", "drv_fp", "drv_go", "drv_co"])
+PIR_NAMES = (["pir_r0"] + [f"pir_rs{k}" for k in range(4)] + ["pir_c0"] + [f"pir_cs{k}" for k in range(4)]
+             + ["pir_cx0"] + [f"pir_cxs{k}" for k in range(4)])
+CA_NAMES = ["ca_rfb", "ca_cfb", "ca_a0", "ca_fu", "ca_vsat", "ca_fservo", "ca_vcm", "ca_cin"]
 MD_NAMES = [f"md_p{k}" for k in range(1, 9)] + [f"md_h{k}" for k in range(1, 9)] + ["md_droop"]
 CMP_NAMES = ["cmp_off"]
 ALL_NAMES = DRV_NAMES + PIR_NAMES + CA_NAMES + MD_NAMES + CMP_NAMES
@@ -156,12 +158,12 @@ def fit_one_pole(f, g, fmax):
     return g0, fp, resid
 
 
-def fit_drv(r0, ra, rb, f, g, go):
+def fit_drv(r0, ra, rb, f, g, go, co):
     wa, wb = fit_weights(r0, ra, rb)
     g0, fp, resid = fit_one_pole(f, g, DRV_F_FIT)
     params = {f"drv_wa{k}": wa[k] for k in range(5)}
     params.update({f"drv_wb{k}": wb[k] for k in range(5)})
-    params.update(drv_g0=g0, drv_fp=fp, drv_go=go)
+    params.update(drv_g0=g0, drv_fp=fp, drv_go=go, drv_co=co)
     return finite(params, "drv"), {"drv: G(f) against its one-pole fit up to 1.5 MHz, largest relative deviation": resid}
 
 
@@ -171,31 +173,40 @@ def read_drv(folder):
     values = read_values(folder / "param_drv.log")
     ra = need(values, [f"drv_r_a{k}" for k in range(5)], "param_drv")
     rb = need(values, [f"drv_r_b{k}" for k in range(5)], "param_drv")
-    (go,) = need(values, ["drv_go"], "param_drv")
+    go, co = need(values, ["drv_go", "drv_co"], "param_drv")
     r0 = at_point(f, c["r"], F_DRIVE, what="drv_g.dat")
-    return dict(r0=r0, ra=ra, rb=rb, f=f, g=c["g_re"] + 1j * c["g_im"], go=go)
+    return dict(r0=r0, ra=ra, rb=rb, f=f, g=c["g_re"] + 1j * c["g_im"], go=go, co=co)
 
 
 # ---- input ladder -----------------------------------------------------------------------------------
 
-def fit_pir(cm, r, c):
-    """R(code) and C(code) averaged over the common modes cm (equal weights: the deck samples the sine at
-    equal phase steps); r and c are arrays [common mode, code] of 16 codes. Floor and bit steps by their
-    definition: R(0) and R(2^k) - R(0), the same for C."""
-    r, c, cm = np.asarray(r, float), np.asarray(c, float), np.asarray(cm, float)
-    if r.ndim != 2 or r.shape[1] != 16 or r.shape != c.shape or r.shape[0] != cm.size or cm.size < 2:
-        raise ValueError(f"pir: expected [common mode, 16 codes] arrays, got {r.shape}, {c.shape}, {cm.shape}")
-    ra, ca = r.mean(axis=0), c.mean(axis=0)
+def fit_pir(cm, r, c, cx):
+    """R(code), C(code) and CX(code), C's share at X, averaged over the common modes cm (equal weights:
+    the deck samples the sine at equal phase steps); r, c and cx are arrays [common mode, code] of 16
+    codes. Floor and bit steps by their definition: R(0) and R(2^k) - R(0), the same for C and CX."""
+    r, c, cx, cm = (np.asarray(a, float) for a in (r, c, cx, cm))
+    if (r.ndim != 2 or r.shape[1] != 16 or r.shape != c.shape or r.shape != cx.shape or r.shape[0] != cm.size
+            or cm.size < 2):
+        raise ValueError(f"pir: expected [common mode, 16 codes] arrays, got {r.shape}, {c.shape}, "
+                         f"{cx.shape}, {cm.shape}")
+    ra, ca, cxa = r.mean(axis=0), c.mean(axis=0), cx.mean(axis=0)
     params = {"pir_r0": ra[0]}
     params.update({f"pir_rs{k}": ra[1 << k] - ra[0] for k in range(4)})
     params["pir_c0"] = ca[0]
     params.update({f"pir_cs{k}": ca[1 << k] - ca[0] for k in range(4)})
+    params["pir_cx0"] = cxa[0]
+    params.update({f"pir_cxs{k}": cxa[1 << k] - cxa[0] for k in range(4)})
     # how far the bit-additive model (floor plus the steps of the bits in) is from every code
     codes = np.arange(16)
     bits = (codes[:, None] >> np.arange(4)[None, :]) & 1
-    steps = np.array([params[f"pir_rs{k}"] for k in range(4)])
-    add = np.max(np.abs(ra - (ra[0] + bits @ steps)))
-    return finite(params, "pir"), {"pir: R(code) against floor + bit steps, largest deviation (ohm)": add}
+
+    def deviation(values, step_name):
+        steps = np.array([params[f"{step_name}{k}"] for k in range(4)])
+        return np.max(np.abs(values - (values[0] + bits @ steps)))
+
+    return finite(params, "pir"), {
+        "pir: R(code) against floor + bit steps, largest deviation (ohm)": deviation(ra, "pir_rs"),
+        "pir: CX(code) against floor + bit steps, largest deviation (F)": deviation(cxa, "pir_cxs")}
 
 
 def read_pir(folder):
@@ -206,7 +217,8 @@ def read_pir(folder):
     cm = need(values, [f"pir_cm{m}" for m in range(ncm)], "param_pir")
     r = np.array([need(values, [f"pir_r_m{m}_c{k}" for k in range(16)], "param_pir") for m in range(ncm)])
     c = np.array([need(values, [f"pir_c_m{m}_c{k}" for k in range(16)], "param_pir") for m in range(ncm)])
-    return dict(cm=cm, r=r, c=c)
+    cx = np.array([need(values, [f"pir_cx_m{m}_c{k}" for k in range(16)], "param_pir") for m in range(ncm)])
+    return dict(cm=cm, r=r, c=c, cx=cx)
 
 
 # ---- charge amplifier -------------------------------------------------------------------------------
@@ -230,6 +242,19 @@ def fit_servo(ys, rfb, f=CA_F_SERVO):
     """Servo corner from its current per side over VOD at f: i = VOD / RFB x (2 pi fservo / s), so
     fservo = Re(Y_s RFB j f)."""
     return (complex(ys) * rfb * 1j * f).real
+
+
+def fit_input(cm, cin, level=DRIVE_CM, peak=DRIVE_PEAK):
+    """The input capacitance over the drive's swing from its small-signal values cin at the common modes
+    cm: for v = level + peak sin(theta), the fundamental of C(v) dv/dt is peak w (1/pi) int C cos^2, so
+    each level weighs 1 - ((cm - level) / peak)^2. Every level must lie inside the swing."""
+    cm, cin = np.asarray(cm, float), np.asarray(cin, float)
+    if cm.size < 2 or cin.shape != cm.shape:
+        raise ValueError(f"ca input: {cin.size} values at {cm.size} common modes")
+    w = 1 - ((cm - level) / peak) ** 2
+    if np.any(w <= 0):
+        raise ValueError(f"ca input: common modes {np.round(cm, 4).tolist()} outside the drive's swing")
+    return float(np.sum(w * cin) / np.sum(w))
 
 
 def fit_tanh(vid, vod, gain, iterations=200):
@@ -270,12 +295,13 @@ def fit_tanh(vid, vod, gain, iterations=200):
     return abs(p[0]), p[1]
 
 
-def fit_ca(f, a, ya, yb, ys, vid, vod, vcm):
+def fit_ca(f, a, ya, yb, ys, vid, vod, vcm, cm, cin):
     rfb, cfb = fit_network(at_point(f, ya, F_DRIVE, what="ca_ac.dat"), at_point(f, yb, F_DRIVE, what="ca_ac.dat"))
     a0, fu = fit_gain(at_point(f, a, CA_F_LOW, what="ca_ac.dat"), at_point(f, a, F_DRIVE, what="ca_ac.dat"))
     vsat, vos = fit_tanh(vid, vod, a0)
     fservo = fit_servo(at_point(f, ys, CA_F_SERVO, what="ca_ac.dat"), rfb)
-    params = dict(ca_rfb=rfb, ca_cfb=cfb, ca_a0=a0, ca_fu=fu, ca_vsat=vsat, ca_fservo=fservo, ca_vcm=vcm)
+    params = dict(ca_rfb=rfb, ca_cfb=cfb, ca_a0=a0, ca_fu=fu, ca_vsat=vsat, ca_fservo=fservo, ca_vcm=vcm,
+                  ca_cin=fit_input(cm, cin))
     rms = np.sqrt(np.mean((vsat * np.tanh(a0 * (np.asarray(vid) - vos) / vsat) - np.asarray(vod)) ** 2))
     return finite(params, "ca"), {"ca: DC transfer against the tanh, rms deviation (V)": rms,
                                   "ca: DC transfer, input offset (V)": vos}
@@ -285,9 +311,14 @@ def read_ca(folder):
     folder = Path(folder)
     f, c = read_sweep(folder / "ca_ac.dat", ["a_re", "a_im", "ya_re", "ya_im", "yb_re", "yb_im", "ys_re", "ys_im"])
     vid_sweep, d = read_sweep(folder / "ca_dc.dat", ["vod", "vid"])
-    (vcm,) = need(read_values(folder / "param_ca.log"), ["ca_vcm"], "param_ca")
+    values = read_values(folder / "param_ca.log")
+    (vcm,) = need(values, ["ca_vcm"], "param_ca")
+    ncm = len([n for n in values if re.fullmatch(r"ca_cm\d+", n)])
+    cm = need(values, [f"ca_cm{m}" for m in range(ncm)], "param_ca")
+    cin = need(values, [f"ca_cin_m{m}" for m in range(ncm)], "param_ca")
     z = {k: c[k + "_re"] + 1j * c[k + "_im"] for k in ("a", "ya", "yb", "ys")}
-    return dict(f=f, a=z["a"], ya=z["ya"], yb=z["yb"], ys=z["ys"], vid=d["vid"], vod=d["vod"], vcm=vcm)
+    return dict(f=f, a=z["a"], ya=z["ya"], yb=z["yb"], ys=z["ys"], vid=d["vid"], vod=d["vod"], vcm=vcm,
+                cm=cm, cin=cin)
 
 
 # ---- magnitude detector -----------------------------------------------------------------------------

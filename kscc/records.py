@@ -1,6 +1,6 @@
 """Long records of the channel model (Verilog-A, build/model), too long for CI on transistors.
 
-    python3 -m kscc.records PARAMS OUTDIR [--doc DIR] [--corner NAME] [--jobs N]
+    python3 -m kscc.records PARAMS OUTDIR [--doc DIR] [--corner NAME] [--jobs N] [--grids LIST]
 
 With the model parameters PARAMS (the model_params.spice that the extraction bench `model` writes, or a
 hand-written one), it runs:
@@ -12,7 +12,13 @@ hand-written one), it runs:
      |phasor with the 40 fF touch - phasor without|, two runs a point (the touch switch closed from the
      start, or open; records resampled by cubic interpolation, see resample_cubic), relative to the same
      difference at codes 0 on a matched panel;
-  c. the worst calibration time over the grid of (a), against the 8 ms bound.
+  c. the worst calibration time over the calibrations of (a) and (d), against the 8 ms bound;
+  d. calibration with one electrode's series resistance 3, 6, 9, 12 % above 1380 ohm (rp_a or rp_b), the
+     capacitances equal or with the 12 % on A or on B (design review R38), each with its lattice's best
+     point: the smallest 150 kHz amplitude over every code the logic can set, by the model's equations
+     as phasors (channel_phasor), checked by one run of benches/model/fixed.sp there; where that point
+     sits at the ladder's last code, the record says whether a longer ladder would do better.
+--grids runs some of them (mismatch: a; series: d; touch: b; default all three).
 Every run has its own folder OUTDIR/runs/NAME holding model_params.spice (a copy of PARAMS), over.spice
 (the run's .param lines, read after the deck) and the simulator's log; a run that fails is a row with
 its message, never dropped. Outputs: OUTDIR/records.csv (one row a run), and in DIR (default doc/)
@@ -22,6 +28,7 @@ At most 4 ngspice runs at once (--jobs, default 4), one thread each.
 import argparse
 import csv
 import os
+import re
 import subprocess
 import sys
 import textwrap
@@ -33,7 +40,7 @@ import numpy as np
 
 from . import measure, post
 from .model import setup_run
-from .modelfit import log_errors
+from .modelfit import ALL_NAMES, log_errors, put_number
 
 ROOT = Path(__file__).resolve().parents[1]
 CHANNEL = ROOT / "benches/model/channel.sp"
@@ -50,12 +57,134 @@ CAL_BOUND_MS = 8.0                  # specification: calibration ends within 8 m
 CUT_MIN_DB, CUT_STRETCH_DB = 20.0, 26.0
 OFFSET_BOUND_V = 0.8                # specification: differential output peak at calibrated codes
 MAX_JOBS = 4                        # ngspice runs at once (the cores are shared with CI)
+RP_MISMATCH_PCT = (3, 6, 9, 12)     # series resistance above 1380 ohm on one electrode (design review R38)
+RP_SIDES = ("A", "B")
+CAP_WITH_RP = ((0, 1), (12, 1), (12, 2))   # (capacitance mismatch %, heavy): none, 12 % on A, 12 % on B
+LADDER_STEPS = 15                   # the ladder's last code
+GRIDS = ("mismatch", "series", "touch")   # grids (a), (d) with its lattice, (b)
 
 CALIB_FIGURES = ["offset_before_v", "offset_peak_v", "cut_db", "touch_ref_mv", "touch_after_mv",
                  "touch_ratio", "cal_time_ms", "code_sa", "code_sb", "code_ra", "code_rb"]
-COLUMNS = (["run", "kind", "status", "message", "folder", "command", "over",
-            "mis_pct", "heavy", "rp_ohm", "sa", "sb", "ra", "rb", "touch"]
-           + CALIB_FIGURES + ["amp_v", "phasor_re", "phasor_im", "touch_mv", "touch_rel", "wall_s"])
+COLUMNS = (["run", "kind", "grid", "status", "message", "folder", "command", "over",
+            "mis_pct", "heavy", "rp_ohm", "rp_a", "rp_b", "rp_side", "rp_pct", "sa", "sb", "ra", "rb", "touch"]
+           + CALIB_FIGURES + ["amp_v", "phasor_re", "phasor_im", "touch_mv", "touch_rel",
+                              "lattice_codes", "lattice_v", "lattice_check_v", "after_phasor_v",
+                              "reach_codes", "reach_v", "wall_s"])
+
+
+# ---------------------------------------------------------------- the lattice (phasors of the model)
+
+W_DRIVE = 2 * np.pi * measure.F_DRIVE
+V_DRIVE = 1.2                       # V peak, the drive of every bench
+C_PANEL = 280e-12                   # F a side
+C_WIRE_X, C_WIRE_PAD = 60e-15, 100e-15   # the wire loads of benches/model/channel.sp and fixed.sp
+R_SWITCH = 5.0                      # ohm, the mismatch switch, closed (kscc_panel's ron)
+
+
+def read_params(path):
+    """{name: value} of a parameter file's `.param` lines (`name = value` or several `name=value`); a
+    missing, repeated or non-finite parameter of the model's interface raises."""
+    values = {}
+    for n, line in enumerate(Path(path).read_text().split("\n"), 1):
+        if not line.lower().startswith(".param"):
+            continue
+        for name, text in re.findall(r"(\w+)\s*=\s*(\S+)", line[len(".param"):]):
+            put_number(values, name.lower(), text, f"{path}:{n}", "given")
+    missing = [k for k in ALL_NAMES if k not in values]
+    if missing:
+        raise ValueError(f"{path}: missing {', '.join(missing[:4])}")
+    return values
+
+
+def bits(code, n):
+    """The n bits of each code, as an array [..., n] of 0 and 1."""
+    return (np.asarray(code)[..., None] >> np.arange(n)) & 1
+
+
+def side_admittance(p, r_code, rp, mis_frac):
+    """The admittance from X of one side at 150 kHz: the driver's output and the CA's input capacitance,
+    ladder R(code) with C(code), CX(code) of it at X, the wire loads, and the panel (rp, cp; mis_frac x cp
+    behind the mismatch switch)."""
+    n = 5 if "pir_rs4" in p else 4
+    b = bits(r_code, n)
+    r = p["pir_r0"] + b @ np.array([p[f"pir_rs{k}"] for k in range(n)])
+    c = p["pir_c0"] + b @ np.array([p[f"pir_cs{k}"] for k in range(n)])
+    cx = p["pir_cx0"] + b @ np.array([p[f"pir_cxs{k}"] for k in range(n)])
+    y_e = 1j * W_DRIVE * C_PANEL + np.where(
+        np.asarray(mis_frac) > 0, 1 / (R_SWITCH + 1 / (1j * W_DRIVE * np.maximum(mis_frac, 1e-30) * C_PANEL)), 0)
+    y_pad = 1 / r + 1j * W_DRIVE * (c - cx + C_WIRE_PAD) + 1 / (rp + 1 / y_e)
+    return 1j * W_DRIVE * (cx + C_WIRE_X + p["drv_co"] + p["ca_cin"]) + (1 - 1 / (r * y_pad)) / r
+
+
+def describing(p, u):
+    """The fundamental of ca_vsat tanh(u / ca_vsat) over u for a sine of amplitude u (8-point midpoint rule
+    over a quarter period); 1 at 0."""
+    th = (np.arange(8) + 0.5) * (np.pi / 2) / 8
+    u = np.asarray(u, float)[..., None]
+    vs = p["ca_vsat"]
+    acc = np.sum(vs * np.tanh(u * np.sin(th) / vs) * np.sin(th), axis=-1)
+    with np.errstate(invalid="ignore", divide="ignore"):
+        return np.where(u[..., 0] > 0, acc / (4 * np.maximum(u[..., 0], 1e-300)), 1.0)
+
+
+def channel_phasor(p, sa, sb, ra, rb, rp_a=1380.0, rp_b=1380.0, mis_a=0.0, mis_b=0.0, iterations=40):
+    """The model channel's 150 kHz steady state: the phasor of VOP - VON against the drive (V peak), from
+    the equations of model/*.va (the drive a CM loop that splits its current in the unit ratio, the CA's
+    gain, networks and servo, the describing function of its limit). Codes may be arrays (broadcast)."""
+    na = 80 + bits(sa, 5) @ np.array([p[f"drv_wa{k}"] for k in range(5)])
+    nb = 80 + bits(sb, 5) @ np.array([p[f"drv_wb{k}"] for k in range(5)])
+    fa, fb = na / (na + nb), nb / (na + nb)
+    g = p["drv_g0"] / (1 + 1j * W_DRIVE / (2 * np.pi * p["drv_fp"]))
+    ga, gb = p["drv_go"] * na / 160, p["drv_go"] * nb / 160
+    ya, yb = side_admittance(p, ra, rp_a, mis_a), side_admittance(p, rb, rp_b, mis_b)
+    a = p["ca_a0"] / (1 + 1j * W_DRIVE * p["ca_a0"] / (2 * np.pi * p["ca_fu"]))
+    yf = 1 / p["ca_rfb"] + 1j * W_DRIVE * p["ca_cfb"]
+    ys = (2 * np.pi * p["ca_fservo"] / (1j * W_DRIVE)) / p["ca_rfb"]
+    n = np.ones(np.broadcast(na, nb, ya, yb).shape)
+    for _ in range(iterations):
+        t = n * a * (yf / 2 + ys)
+        # KCL at XA and XB (currents in), unknowns XA, XB
+        a11 = -g * fa / 2 - ga - t - yf - ya
+        a12 = -g * fa / 2 + ga + t
+        a21 = -g * fb / 2 + gb + t
+        a22 = -g * fb / 2 - gb - t - yf - yb
+        b1, b2 = -g * fa * V_DRIVE, -g * fb * V_DRIVE
+        det = a11 * a22 - a12 * a21
+        d = ((b1 * a22 - a12 * b2) - (a11 * b2 - a21 * b1)) / det
+        u = np.abs(a * d)
+        n_next = describing(p, u)
+        done = np.max(np.abs(n_next - n)) < 1e-10
+        n = n_next
+        if done:
+            break
+    return n * a * d
+
+
+def longer_ladder(p):
+    """The parameters with a fifth ladder bit of twice the fourth's resistance and no capacitance step:
+    codes up to 31, to tell how far past the ladder's end a case's best point lies."""
+    return dict(p, pir_rs4=2 * p["pir_rs3"], pir_cs4=0.0, pir_cxs4=0.0)
+
+
+def lattice_points(r_last=LADDER_STEPS):
+    """Every code the logic can set: s on one side (the other 0), r on one side; as arrays sa, sb, ra, rb."""
+    s = [(k, 0) for k in range(32)] + [(0, k) for k in range(1, 32)]
+    r = [(k, 0) for k in range(r_last + 1)] + [(0, k) for k in range(1, r_last + 1)]
+    pts = np.array([(sa, sb, ra, rb) for sa, sb in s for ra, rb in r])
+    return pts[:, 0], pts[:, 1], pts[:, 2], pts[:, 3]
+
+
+def lattice_best(p, rp_a, rp_b, mis_a, mis_b, r_last=LADDER_STEPS):
+    """The lattice point of the smallest 150 kHz amplitude of VOP - VON: ((sa, sb, ra, rb), amplitude in V).
+    With r_last above 15, p must carry a fifth ladder bit (longer_ladder)."""
+    sa, sb, ra, rb = lattice_points(r_last)
+    amp = np.abs(channel_phasor(p, sa, sb, ra, rb, rp_a, rp_b, mis_a, mis_b))
+    i = int(np.argmin(amp))
+    return (int(sa[i]), int(sb[i]), int(ra[i]), int(rb[i])), float(amp[i])
+
+
+def codes_text(codes):
+    return " ".join(str(int(c)) for c in codes)
 
 
 # ---------------------------------------------------------------- the runs
@@ -67,7 +196,7 @@ def calib_runs():
         for heavy in (HEAVY[:1] if pct == 0 else HEAVY):
             for rp in RP_OHM:
                 name = f"cal_m{pct:02d}_rp{rp}" + ("" if pct == 0 else f"_h{heavy}")
-                runs.append({"run": name, "kind": "calib", "mis_pct": pct,
+                runs.append({"run": name, "kind": "calib", "grid": "mismatch", "mis_pct": pct,
                              "heavy": "none" if pct == 0 else heavy, "rp_ohm": rp,
                              "params": {"heavy": heavy, "rp": rp, "mis_frac": pct / 100}})
     return runs
@@ -80,12 +209,83 @@ def fixed_runs():
     runs = []
     for tag, sa, rb, frac in points:
         for touch in (0, 1):
-            runs.append({"run": f"fix_{tag}_t{touch}", "kind": "fixed", "mis_pct": round(frac * 100),
+            runs.append({"run": f"fix_{tag}_t{touch}", "kind": "fixed", "grid": "touch",
+                         "mis_pct": round(frac * 100),
                          "heavy": 1 if frac else "none", "rp_ohm": RP_NOMINAL,
                          "sa": sa, "sb": 0, "ra": 0, "rb": rb, "touch": touch,
                          "params": {"sa": sa, "sb": 0, "ra": 0, "rb": rb, "touch": touch,
                                     "rp": RP_NOMINAL, "mis_frac": frac}})
     return runs
+
+
+def series_runs():
+    """Grid (d), design review R38: calibration with one electrode's series resistance 3..12 % above
+    1380 ohm, on A or on B, with equal capacitances and with the 12 % capacitance mismatch on A or on B."""
+    runs = []
+    for cap_pct, heavy in CAP_WITH_RP:
+        for side in RP_SIDES:
+            for pct in RP_MISMATCH_PCT:
+                high = round(RP_NOMINAL * (1 + pct / 100), 3)
+                rp_a, rp_b = (high, RP_NOMINAL) if side == "A" else (RP_NOMINAL, high)
+                name = f"ser_m{cap_pct:02d}" + (f"_h{heavy}" if cap_pct else "") + f"_rp{side.lower()}{pct:02d}"
+                runs.append({"run": name, "kind": "calib", "grid": "series", "mis_pct": cap_pct,
+                             "heavy": heavy if cap_pct else "none", "rp_ohm": RP_NOMINAL, "rp_a": rp_a,
+                             "rp_b": rp_b, "rp_side": side, "rp_pct": pct,
+                             "params": {"heavy": heavy, "mis_frac": cap_pct / 100, "rp_a": rp_a, "rp_b": rp_b}})
+    return runs
+
+
+def panel_of(spec):
+    """(rp_a, rp_b, mis_a, mis_b) of a run's panel."""
+    q = spec["params"]
+    frac = q.get("mis_frac", 0)
+    return (q.get("rp_a", q.get("rp", RP_NOMINAL)), q.get("rp_b", q.get("rp", RP_NOMINAL)),
+            frac if q.get("heavy", 1) == 1 else 0, frac if q.get("heavy", 1) == 2 else 0)
+
+
+def lattice_runs(p, series):
+    """For each run of grid (d): its lattice's best point by the phasor equations (channel_phasor), put in
+    the run's spec; and the Verilog-A model at that point (benches/model/fixed.sp), one run each, as the
+    check of the phasor copy and the figure of record. Where the best point sits at the ladder's end, the
+    best on a ladder twice as long is kept beside it (reach_codes, reach_v)."""
+    runs = []
+    longer = longer_ladder(p)
+    for spec in series:
+        panel = panel_of(spec)
+        codes, amp = lattice_best(p, *panel)
+        spec.update(lattice_codes=codes_text(codes), lattice_v=amp)
+        if LADDER_STEPS in codes[2:]:
+            far, far_amp = lattice_best(longer, *panel, r_last=2 * LADDER_STEPS + 1)
+            if far != codes:
+                spec.update(reach_codes=codes_text(far), reach_v=far_amp)
+        q = spec["params"]
+        runs.append({"run": "lat_" + spec["run"][len("ser_"):], "kind": "fixed", "grid": "lattice",
+                     "of": spec["run"], "mis_pct": spec["mis_pct"], "heavy": spec["heavy"],
+                     "rp_ohm": RP_NOMINAL, "rp_a": spec["rp_a"], "rp_b": spec["rp_b"],
+                     "rp_side": spec["rp_side"], "rp_pct": spec["rp_pct"],
+                     "sa": codes[0], "sb": codes[1], "ra": codes[2], "rb": codes[3], "touch": 0,
+                     "params": {"sa": codes[0], "sb": codes[1], "ra": codes[2], "rb": codes[3], "touch": 0,
+                                "heavy": q["heavy"], "mis_frac": q["mis_frac"], "rp_a": q["rp_a"],
+                                "rp_b": q["rp_b"]}})
+    return runs
+
+
+def join_lattice(rows, p):
+    """Each grid (d) row gets the Verilog-A model's amplitude at its lattice point (lattice_check_v) and
+    the phasor equations' amplitude at the codes its calibration ended on (after_phasor_v)."""
+    by_name = {r["run"]: r for r in rows}
+    for r in rows:
+        if r.get("grid") != "lattice":
+            continue
+        cal = by_name.get(r["of"])
+        if cal is not None and r["status"] == "ok":
+            cal["lattice_check_v"] = r["amp_v"]
+    for r in rows:
+        if r.get("grid") == "series" and "code_sa" in r:
+            frac = r["mis_pct"] / 100
+            panel = (r["rp_a"], r["rp_b"], frac if r["heavy"] == 1 else 0, frac if r["heavy"] == 2 else 0)
+            r["after_phasor_v"] = float(np.abs(channel_phasor(
+                p, r["code_sa"], r["code_sb"], r["code_ra"], r["code_rb"], *panel)))
 
 
 def over_text(params):
@@ -220,8 +420,7 @@ def touch_pairs(rows):
     return ref
 
 
-def run_all(params_file: Path, outdir: Path, jobs: int):
-    specs = calib_runs() + fixed_runs()
+def run_all(specs, params_file: Path, outdir: Path, jobs: int):
     rows = []
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         for i, row in enumerate(pool.map(lambda s: run_one(s, params_file, outdir), specs), 1):
@@ -237,7 +436,8 @@ def run_all(params_file: Path, outdir: Path, jobs: int):
 # ---------------------------------------------------------------- the summaries
 
 def worst_cal_time(rows):
-    """(c): the largest calibration time over grid (a), and the runs that gave no time (failed)."""
+    """(c): the largest calibration time over every calibration run, and the runs that gave no time
+    (failed)."""
     cal = [r for r in rows if r["kind"] == "calib"]
     timed = [r for r in cal if r["status"] == "ok" and "cal_time_ms" in r]
     worst = max(timed, key=lambda r: r["cal_time_ms"]) if timed else None
@@ -246,7 +446,7 @@ def worst_cal_time(rows):
 
 
 def cut_range(rows):
-    vals = [r["cut_db"] for r in rows if r["kind"] == "calib" and r["status"] == "ok" and r["mis_pct"] > 0]
+    vals = [r["cut_db"] for r in rows if r.get("grid") == "mismatch" and r["status"] == "ok" and r["mis_pct"] > 0]
     return (min(vals), max(vals)) if vals else None
 
 
@@ -258,7 +458,7 @@ def touch_grid(rows):
     ia = {c: i for i, c in enumerate(SA_CODES)}
     ib = {c: i for i, c in enumerate(RB_CODES)}
     for r in rows:
-        if r["kind"] != "fixed" or r["run"].startswith("fix_ref") or r["status"] != "ok":
+        if not r["run"].startswith("fix_") or r["run"].startswith("fix_ref") or r["status"] != "ok":
             continue
         at = ib[r["rb"]], ia[r["sa"]]
         if r["touch"] == 1 and "touch_rel" in r:
@@ -302,7 +502,7 @@ def plot_cut(rows, path: Path, caption, corner):
     for rp, col in zip(RP_OHM, colors):
         for heavy, ls, mk, ms, fill in ((1, "-", "o", 6, col), (2, "--", "s", 4, "none")):
             pts = sorted((r["mis_pct"], r["cut_db"]) for r in rows
-                         if r["kind"] == "calib" and r["rp_ohm"] == rp and r["status"] == "ok"
+                         if r.get("grid", "mismatch") == "mismatch" and r["rp_ohm"] == rp and r["status"] == "ok"
                          and r["mis_pct"] > 0 and r["heavy"] == heavy)
             if pts:
                 x, y = zip(*pts)
@@ -348,6 +548,78 @@ def plot_touch(rel, mark, path: Path, caption, corner):
     plt.close(fig)
 
 
+def reach_text(r):
+    """What the lattice says of a grid (d) row: whether the ladder's 15 steps reach its best point."""
+    if "lattice_codes" not in r:
+        return "-"
+    if "reach_codes" in r:
+        return (f"no: the best sits at the ladder's end (r = {LADDER_STEPS}); a ladder of "
+                f"{2 * LADDER_STEPS + 1} steps would give {fmt(r['reach_v'] * 1e3, '{:.3g}')} mV at "
+                f"{r['reach_codes']}")
+    if LADDER_STEPS in [int(c) for c in str(r["lattice_codes"]).split()[2:]]:
+        return "yes, at the ladder's end (no longer ladder does better)"
+    return "yes"
+
+
+def series_section(rows):
+    """Grid (d) in model_records.md: one line a calibration run with its lattice's best point."""
+    ser = sorted((r for r in rows if r.get("grid") == "series"),
+                 key=lambda r: (r["mis_pct"], str(r["heavy"]), r["rp_side"], r["rp_pct"]))
+    if not ser:
+        return []
+    L = ["## Calibration with one electrode's series resistance mismatched", ""]
+    L.append("benches/model/channel.sp with Rp 3, 6, 9 or 12 % above 1380 ohm on one electrode (`rp_a`, "
+             "`rp_b`), the capacitances equal or with the 12 % on A or on B; figures as above. The lattice "
+             "is every code pair the logic can set (s on one side, 0..31; r on one side, 0..15): its best "
+             "point is the code of the smallest 150 kHz amplitude of VOP - VON, found by evaluating the "
+             "model's fixed-code steady state over the whole lattice (kscc.records.channel_phasor: the "
+             "equations of model/*.va as phasors, the CA's limit by its describing function), and checked "
+             "by one run of benches/model/fixed.sp at that point (the figure of record, `model at best`). "
+             "Where the best point sits at the ladder's last code, the same search on a ladder twice as long "
+             "tells whether the 15 steps fall short.")
+    L.append("")
+    L.append("| Rp A / B (ohm) | capacitance mismatch | offset before (V) | offset after (mV) | cut (dB) "
+             "| calibration time (ms) | codes s_a s_b r_a r_b | lattice best: codes | lattice best (mV) "
+             "| model at best (mV) | the ladder reaches | status |")
+    L.append("|---|---|---|---|---|---|---|---|---|---|---|---|")
+    for r in ser:
+        codes = (" ".join(str(int(r[k])) for k in ("code_sa", "code_sb", "code_ra", "code_rb"))
+                 if "code_rb" in r else "-")
+        status = "ok" if r["status"] == "ok" else "failed: " + r["message"].replace("|", "/")
+        cap = f"{r['mis_pct']} % on {heavy_name(r['heavy'])}" if r["mis_pct"] else "none"
+        L.append(f"| {r['rp_a']:g} / {r['rp_b']:g} | {cap} | {fmt(r.get('offset_before_v'), '{:.4g}')} | "
+                 f"{fmt(r.get('offset_peak_v', float('nan')) * 1e3, '{:.3g}')} | "
+                 f"{fmt(r.get('cut_db'), '{:.1f}')} | {fmt(r.get('cal_time_ms'), '{:.3f}')} | {codes} | "
+                 f"{r.get('lattice_codes', '-')} | {fmt(r.get('lattice_v', float('nan')) * 1e3, '{:.3g}')} | "
+                 f"{fmt(r.get('lattice_check_v', float('nan')) * 1e3, '{:.3g}')} | {reach_text(r)} | {status} |")
+    L.append("")
+    ok = [r for r in ser if r["status"] == "ok" and "cut_db" in r]
+    if ok:
+        lo, hi = min(ok, key=lambda r: r["cut_db"]), max(ok, key=lambda r: r["cut_db"])
+        L.append(f"Cut over these runs: {lo['cut_db']:.1f} dB (`{lo['run']}`) to {hi['cut_db']:.1f} dB "
+                 f"(`{hi['run']}`).")
+    short = [r for r in ser if "reach_codes" in r]
+    if short:
+        L.append("Where the ladder's 15 steps cannot reach the best point (the lattice's best is at r = 15 and "
+                 "a longer ladder would do better): " + "; ".join(
+                     f"`{r['run']}`, best on the lattice {fmt(r['lattice_v'] * 1e3, '{:.3g}')} mV at "
+                     f"{r['lattice_codes']}" for r in short) + ".")
+    else:
+        L.append("The ladder's 15 steps reach the lattice's best point in every case.")
+    checked = [r for r in ser if "lattice_check_v" in r and "lattice_v" in r]
+    if checked:
+        dev = max(abs(r["lattice_check_v"] - r["lattice_v"]) for r in checked)
+        L.append(f"The phasor equations against the Verilog-A model at the best points: largest difference "
+                 f"{dev * 1e3:.3g} mV over {len(checked)} points.")
+    after = [r for r in ok if "after_phasor_v" in r]
+    if after:
+        dev = max(abs(r["after_phasor_v"] - r["offset_peak_v"]) for r in after)
+        L.append(f"At the calibrated codes, the phasor equations against the calibration's own offset after: "
+                 f"largest difference {dev * 1e3:.3g} mV over {len(after)} runs.")
+    L.append("")
+    return L
+
+
 def git_state():
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
@@ -362,7 +634,7 @@ def git_state():
 
 def write_doc(rows, ref, params_file, outdir, docdir, command, corner, wall_s, jobs):
     state = git_state()  # before this function writes its plots into the tree
-    cal = sorted((r for r in rows if r["kind"] == "calib"),
+    cal = sorted((r for r in rows if r["kind"] == "calib" and r.get("grid", "mismatch") == "mismatch"),
                  key=lambda r: (r["mis_pct"], str(r["heavy"]), r["rp_ohm"]))
     n_fail = sum(r["status"] != "ok" for r in rows)
     source = f"model, corner {corner}, parameters {params_file}"
@@ -380,7 +652,8 @@ def write_doc(rows, ref, params_file, outdir, docdir, command, corner, wall_s, j
 
     L = []
     L.append("<!-- Generated by kscc/records.py: do not edit; rerun the command below. -->")
-    L.append("# Model records: calibration over mismatch and Rp, touch response over codes")
+    L.append("# Model records: calibration over mismatch and Rp, over a series-resistance mismatch, touch "
+             "response over codes")
     L.append("")
     L.append(f"Generated by `{command}` from the parameter file `{params_file}` (corner {corner}), on "
              f"{state}, {time.strftime('%Y-%m-%d')}; {len(rows)} runs, {jobs} at a time, "
@@ -423,8 +696,11 @@ def write_doc(rows, ref, params_file, outdir, docdir, command, corner, wall_s, j
     L.append("")
     if worst:
         verdict = "within" if worst["cal_time_ms"] <= CAL_BOUND_MS else "over"
-        L.append(f"Over the {len(cal)} runs above: {worst['cal_time_ms']:.3f} ms at {worst['mis_pct']} % "
-                 f"mismatch, heavy {heavy_name(worst['heavy'])}, Rp {worst['rp_ohm']} ohm (run "
+        n_cal = sum(r["kind"] == "calib" for r in rows)
+        panel = (f"Rp {worst['rp_a']} / {worst['rp_b']} ohm" if worst.get("grid") == "series"
+                 else f"Rp {worst['rp_ohm']} ohm")
+        L.append(f"Over the {n_cal} calibration runs (both grids of calibration): {worst['cal_time_ms']:.3f} ms "
+                 f"at {worst['mis_pct']} % mismatch, heavy {heavy_name(worst['heavy'])}, {panel} (run "
                  f"`{worst['run']}`), {verdict} the 8 ms bound from reset.")
     else:
         L.append("No run gave a calibration time.")
@@ -432,6 +708,7 @@ def write_doc(rows, ref, params_file, outdir, docdir, command, corner, wall_s, j
         L.append(f"Runs that gave no time (failed, listed above): "
                  + ", ".join(f"`{r['run']}`" for r in untimed) + ".")
     L.append("")
+    L += series_section(rows)
     L.append("## Touch response over codes")
     L.append("")
     L.append("benches/model/fixed.sp at s_a 0..31 and r_b 0..15 (s_b = r_a = 0), 12 % on electrode A, Rp "
@@ -503,6 +780,8 @@ def main(argv=None):
                     help="folder of model_records.md and its plots (default doc/)")
     ap.add_argument("--corner", default="tt", help="the parameters' corner, as the outputs name it")
     ap.add_argument("--jobs", type=int, default=MAX_JOBS, help=f"ngspice runs at once (at most {MAX_JOBS})")
+    ap.add_argument("--grids", default=",".join(GRIDS),
+                    help=f"the grids to run, comma-separated (default all: {','.join(GRIDS)})")
     args = ap.parse_args(sys.argv[1:] if argv is None else argv)
     if not args.params.is_file():
         print(f"records: {args.params}: no such parameter file", file=sys.stderr)
@@ -529,9 +808,24 @@ def main(argv=None):
 
     command = (f"python3 -m kscc.records {rel(params)} {rel(outdir)}"
                + ("" if docdir == ROOT / "doc" else f" --doc {rel(docdir)}")
-               + ("" if args.corner == "tt" else f" --corner {args.corner}"))
+               + ("" if args.corner == "tt" else f" --corner {args.corner}")
+               + ("" if args.grids == ",".join(GRIDS) else f" --grids {args.grids}"))
+    try:
+        p = read_params(params)
+    except ValueError as e:
+        print(f"records: {e}", file=sys.stderr)
+        return 1
+    grids = set(args.grids.split(","))
+    unknown = grids - set(GRIDS)
+    if unknown:
+        print(f"records: unknown grid {', '.join(sorted(unknown))} (of {', '.join(GRIDS)})", file=sys.stderr)
+        return 1
+    series = series_runs() if "series" in grids else []
+    specs = ((calib_runs() if "mismatch" in grids else []) + series + lattice_runs(p, series)
+             + (fixed_runs() if "touch" in grids else []))
     t0 = time.monotonic()
-    rows = run_all(params, outdir, jobs)
+    rows = run_all(specs, params, outdir, jobs)
+    join_lattice(rows, p)
     ref = touch_pairs(rows)
     wall = time.monotonic() - t0
     write_csv(rows, outdir / "records.csv")

@@ -5,11 +5,14 @@
 //   i(s)   = drv_g0 / (1 + s / (2 pi drv_fp)) e                 total current into XA and XB
 //   wa     = sum_k drv_wa<k> son(V(sa<k>)),  wb alike           extra units of each output
 //   into XA: i (80 + wa) / (160 + wa + wb) - drv_go (80 + wa) / 80 (V(xa) - (V(xa) + V(xb)) / 2)
+//            - drv_co dV(xa)/dt
 //   into XB: the same with b
 //   son(v) = (1 + tanh((v - vth) / vs)) / 2                     1.2 V logic levels, vth = vddl / 2
-// The output conductance scales with the units that are on (a group of n units is n units in parallel).
+// The output conductance scales with the units that are on (a group of n units is n units in parallel);
+// the output capacitance (drains, Miller capacitors) does not: every unit's drain stays on its output.
 // Parameters: drv_wa*, drv_wb* from drv_out's per-code current share (held outputs); drv_g0, drv_fp from
-// the loop of benches/stab_drv.sp; drv_go from drv_out's differential output admittance at code 0.
+// the loop of benches/stab_drv.sp; drv_go and drv_co from drv_out's differential output admittance at
+// code 0.
 `include "disciplines.vams"
 `include "constants.vams"
 `define SON(v) (0.5 * (1.0 + tanh(((v) - vth) / vs)))
@@ -24,6 +27,7 @@ module kscc_drv(vdrv, xa, xb, sa0, sa1, sa2, sa3, sa4, sb0, sb1, sb2, sb3, sb4);
   parameter real drv_g0 = 0.2 from (0:inf);
   parameter real drv_fp = 16e3 from (0:inf);
   parameter real drv_go = 1e-6 from [0:inf);
+  parameter real drv_co = 2.5e-12 from [0:inf);
   parameter real vth = 0.6;
   parameter real vs = 0.05 from (0:inf);
   real vcx, na, nb, itot;
@@ -40,5 +44,7 @@ module kscc_drv(vdrv, xa, xb, sa0, sa1, sa2, sa3, sa4, sb0, sb1, sb2, sb3, sb4);
     // I(x) <+ is the current out of the node: the driver's current into it enters with a minus sign
     I(xa) <+ -itot * na / (na + nb) + drv_go * na / 80 * (V(xa) - vcx);
     I(xb) <+ -itot * nb / (na + nb) + drv_go * nb / 80 * (V(xb) - vcx);
+    I(xa) <+ ddt(drv_co * V(xa));
+    I(xb) <+ ddt(drv_co * V(xb));
   end
 endmodule

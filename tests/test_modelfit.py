@@ -38,16 +38,19 @@ def test_drv_known():
     assert close(p["drv_g0"], k["g0"])
     assert close(p["drv_fp"], k["fp"])
     assert close(p["drv_go"], k["go"])
+    assert close(p["drv_co"], k["co"])
 
 
 def test_drv_doubled_and_negated(tmp_path):
     k = dict(KNOWN["drv"])
-    k.update(g0=2 * k["g0"], fp=2 * k["fp"], go=-k["go"], wa=[-w for w in k["wa"]], wb=[2 * w for w in k["wb"]])
+    k.update(g0=2 * k["g0"], fp=2 * k["fp"], go=-k["go"], co=2 * k["co"], wa=[-w for w in k["wa"]],
+             wb=[2 * w for w in k["wb"]])
     cases.drv(tmp_path, **k)
     p = drv_fit(tmp_path)
     assert close(p["drv_g0"], 2 * KNOWN["drv"]["g0"]) and not close(p["drv_g0"], KNOWN["drv"]["g0"])
     assert close(p["drv_fp"], 2 * KNOWN["drv"]["fp"]) and not close(p["drv_fp"], KNOWN["drv"]["fp"])
     assert close(p["drv_go"], -KNOWN["drv"]["go"]) and not close(p["drv_go"], KNOWN["drv"]["go"])
+    assert close(p["drv_co"], 2 * KNOWN["drv"]["co"]) and not close(p["drv_co"], KNOWN["drv"]["co"])
     for i in range(5):
         assert close(p[f"drv_wa{i}"], -KNOWN["drv"]["wa"][i]) and not close(p[f"drv_wa{i}"], KNOWN["drv"]["wa"][i])
         assert close(p[f"drv_wb{i}"], 2 * KNOWN["drv"]["wb"][i])
@@ -82,7 +85,10 @@ def test_pir_known():
     assert [p[f"pir_rs{i}"] for i in range(4)] == pytest.approx(k["rs"], rel=REL)
     assert close(p["pir_c0"], k["c0"])
     assert [p[f"pir_cs{i}"] for i in range(4)] == pytest.approx(k["cs"], rel=REL)
-    assert list(notes.values())[0] < 1e-6  # the case is bit-additive at every common mode
+    assert close(p["pir_cx0"], k["cx0"])
+    assert [p[f"pir_cxs{i}"] for i in range(4)] == pytest.approx(k["cxs"], rel=REL)
+    r_dev, cx_dev = notes.values()  # the case is bit-additive at every common mode
+    assert r_dev < 1e-6 and cx_dev < 1e-20
 
 
 def test_pir_doubled_and_negated(tmp_path):
@@ -91,12 +97,16 @@ def test_pir_doubled_and_negated(tmp_path):
     rs[2] *= 2
     cs = list(k["cs"])
     cs[1] = -cs[1]
-    cases.pir(tmp_path, r0=2 * k["r0"], rs=rs, c0=k["c0"], cs=cs)
+    cxs = list(k["cxs"])
+    cxs[3] = -2 * cxs[3]
+    cases.pir(tmp_path, r0=2 * k["r0"], rs=rs, c0=k["c0"], cs=cs, cx0=k["cx0"], cxs=cxs)
     p, _ = pir_fit(tmp_path)
     assert close(p["pir_r0"], 2 * k["r0"]) and not close(p["pir_r0"], k["r0"])
     assert close(p["pir_rs2"], 2 * k["rs"][2]) and not close(p["pir_rs2"], k["rs"][2])
     assert close(p["pir_rs1"], k["rs"][1])
     assert close(p["pir_cs1"], -k["cs"][1]) and not close(p["pir_cs1"], k["cs"][1])
+    assert close(p["pir_cxs3"], -2 * k["cxs"][3]) and not close(p["pir_cxs3"], k["cxs"][3])
+    assert close(p["pir_cx0"], k["cx0"])
 
 
 def test_pir_needs_every_code(tmp_path):
@@ -117,7 +127,7 @@ def ca_fit(folder):
 def test_ca_known():
     k = KNOWN["ca"]
     p = ca_fit(CASES / "ca")
-    for name in ("rfb", "cfb", "a0", "fu", "fservo", "vcm"):
+    for name in ("rfb", "cfb", "a0", "fu", "fservo", "vcm", "cin"):
         assert close(p["ca_" + name], k[name]), name
     assert close(p["ca_vsat"], k["vsat"], rel=1e-6)
 
@@ -125,10 +135,10 @@ def test_ca_known():
 def test_ca_doubled_and_negated(tmp_path):
     k = dict(KNOWN["ca"])
     k.update(rfb=2 * k["rfb"], cfb=2 * k["cfb"], a0=-k["a0"], fu=2 * k["fu"], vsat=2 * k["vsat"],
-             fservo=-k["fservo"], vcm=2 * k["vcm"])
+             fservo=-k["fservo"], vcm=2 * k["vcm"], cin=2 * k["cin"])
     cases.ca(tmp_path, **k)
     p = ca_fit(tmp_path)
-    for name in ("rfb", "cfb", "a0", "fu", "vsat", "fservo", "vcm"):
+    for name in ("rfb", "cfb", "a0", "fu", "vsat", "fservo", "vcm", "cin"):
         assert close(p["ca_" + name], k[name]), name
         assert not close(p["ca_" + name], KNOWN["ca"][name]), name
 
@@ -147,6 +157,26 @@ def test_ca_needs_150khz_point(tmp_path):
     np.savetxt(tmp_path / "ca_ac.dat", raw, fmt="%.12e")
     with pytest.raises(ValueError, match="no point at 150000"):
         ca_fit(tmp_path)
+
+
+def test_ca_input_weighs_levels_by_the_drive():
+    # C(v) = c0 + c1 (v - 1.65)^2 over v = 1.65 + 1.2 sin(theta): the fundamental's C is c0 + c1 1.2^2 / 4
+    cm = 1.65 + 1.2 * np.sin(np.radians((np.arange(6) + 0.5) * 30 - 90))
+    got = mf.fit_input(cm, 1e-12 + 0.5e-12 * (cm - 1.65) ** 2)
+    assert close(got, 1e-12 + 0.5e-12 * 1.2 ** 2 / 4, rel=1e-9)
+
+
+def test_ca_input_level_outside_the_swing_raises():
+    with pytest.raises(ValueError, match="outside the drive's swing"):
+        mf.fit_input([0.3, 1.65, 2.0], [1e-12, 1e-12, 1e-12])
+
+
+def test_ca_needs_every_input_level(tmp_path):
+    cases.ca(tmp_path, **KNOWN["ca"])
+    log = tmp_path / "param_ca.log"
+    log.write_text("\n".join(l for l in log.read_text().split("\n") if not l.startswith("ca_cin_m4 ")))
+    with pytest.raises(ValueError, match="ca_cin_m4"):
+        mf.read_ca(tmp_path)
 
 
 # ---- magnitude detector -----------------------------------------------------------------------------

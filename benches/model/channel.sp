@@ -1,29 +1,14 @@
 model channel: the Verilog-A model of the channel, calibrating with the logic in d_cosim
-* The six model modules (model/*.va) wired as spice/channel.spice wires the blocks, run exactly as
-* benches/calib.sp runs the transistor channel: the same logic image (build/rtl/calib_top.vvp: kscc_cal
-* and the bench sequencer), the same clock, drive and panel, the same windows and the same record, so
-* `python3 -m kscc.post calib` reads calib.dat unchanged (offset before and after, cut, touch, calibration
-* time, codes). No level shifters: the logic's dac_bridges drive the model's code and timing inputs at
-* 1.2 V, and the comparator's output goes straight to the logic's input bridge.
-* Parameters: model_params.spice in the run folder (the extraction's, or a copy of
-* tests/cases/model/params_nominal.spice), passed to each module's model card by name; {heavy} (1 or 2)
-* puts the mismatch on electrode A or B, {vddl} is the logic supply (thresholds at vddl / 2). The last .param
-* wins: a run may override these and the panel's two after this deck.
-* Compiled modules: `make model` builds build/model/*.osdi; pre_osdi loads them from osdi/, a link to
-* $ROOT/build/model in the run folder, beside this deck's copy (kscc/model.py sets a run up so). ngspice
-* resolves pre_osdi from the deck's folder when the deck is its only input file, and from the folder it
-* runs in when a second file follows (over.spice), and it lowercases pre_ lines ($ROOT in them would read
-* an environment variable `root`): with the deck copied into the run folder both read the same link.
-* The logic image: `make rtl`; the run links it from $ROOT into its folder, as benches/calib.sp does.
-* Panel (design review R2): per side Rp = {rp} (1380 ohm) from the pad to the electrode node, Cp = 280 pF;
-* the mismatch {mis_frac} x 280 pF (12 %: 33.6 pF) and the 40 fF touch (electrode A) behind Rp through 5 ohm
-* switches (inside kscc_panel). Both are parameters so that a run's second file can set them (the long
-* records of kscc/records.py sweep them); benches/model/fixed.sp has the same two.
-* Wire loads of spice/channel.spice on XA, XB and the pads (the CA outputs are ideal sources here).
-* Start from zero (uic), as calib.sp; the first window opens at 133 us, after the DC servo has settled.
+* Wired as spice/channel.spice and run as benches/calib.sp (same logic image, clock, drive, panel, windows
+* and record); no level shifters: the logic's bridges drive the model's inputs at vddl.
+* ngspice lowercases pre_ lines and resolves them from the deck's folder: kscc/model.py links osdi/ to
+* build/model and calib_top.vvp from build/rtl into the run folder beside this deck's copy.
+* The last .param wins: a run's second file (over.spice) sets heavy, the panel and vddl.
 .include model_params.spice
 .param heavy=1 vddl=1.2
+* panel: Rp per side (rp sets both), mis_frac x 280 pF on the heavy electrode (1: A, 2: B)
 .param rp=1380 mis_frac=0.12
+.param rp_a={rp} rp_b={rp}
 
 * drive and clock (as benches/calib.sp)
 VDRV vdrv_s 0 sin(1.65 1.2 150k 0 0 0)
@@ -36,7 +21,7 @@ CCLK clk 0 10f
 NDRV vdrv xa xb sa0 sa1 sa2 sa3 sa4 sb0 sb1 sb2 sb3 sb4 mdrv
 NPIRA xa pad_a ra0 ra1 ra2 ra3 mpir
 NPIRB xb pad_b rb0 rb1 rb2 rb3 mpir
-NCA xa xb vop von mca
+NCA xa xb vop von hold mca
 NMD vop von pkrst pksel cmpclk ha hb mmd
 NCMP ha hb cmpclk lcmp mcmp
 CWXA xa 0 60f
@@ -52,18 +37,19 @@ EMB mis_b 0 mis 0 {heavy == 2 ? 1 : 0}
 
 .model mdrv kscc_drv drv_wa0={drv_wa0} drv_wa1={drv_wa1} drv_wa2={drv_wa2} drv_wa3={drv_wa3}
 + drv_wa4={drv_wa4} drv_wb0={drv_wb0} drv_wb1={drv_wb1} drv_wb2={drv_wb2} drv_wb3={drv_wb3}
-+ drv_wb4={drv_wb4} drv_g0={drv_g0} drv_fp={drv_fp} drv_go={drv_go} vth={vddl/2}
++ drv_wb4={drv_wb4} drv_g0={drv_g0} drv_fp={drv_fp} drv_go={drv_go} drv_co={drv_co} vth={vddl/2}
 .model mpir kscc_pir pir_r0={pir_r0} pir_rs0={pir_rs0} pir_rs1={pir_rs1} pir_rs2={pir_rs2}
 + pir_rs3={pir_rs3} pir_c0={pir_c0} pir_cs0={pir_cs0} pir_cs1={pir_cs1} pir_cs2={pir_cs2}
-+ pir_cs3={pir_cs3} vth={vddl/2}
++ pir_cs3={pir_cs3} pir_cx0={pir_cx0} pir_cxs0={pir_cxs0} pir_cxs1={pir_cxs1} pir_cxs2={pir_cxs2}
++ pir_cxs3={pir_cxs3} vth={vddl/2}
 .model mca kscc_ca ca_rfb={ca_rfb} ca_cfb={ca_cfb} ca_a0={ca_a0} ca_fu={ca_fu} ca_vsat={ca_vsat}
-+ ca_fservo={ca_fservo} ca_vcm={ca_vcm}
++ ca_fservo={ca_fservo} ca_vcm={ca_vcm} ca_cin={ca_cin} vth={vddl/2}
 .model mmd kscc_magdet md_p1={md_p1} md_p2={md_p2} md_p3={md_p3} md_p4={md_p4} md_p5={md_p5}
 + md_p6={md_p6} md_p7={md_p7} md_p8={md_p8} md_h1={md_h1} md_h2={md_h2} md_h3={md_h3} md_h4={md_h4}
 + md_h5={md_h5} md_h6={md_h6} md_h7={md_h7} md_h8={md_h8} md_droop={md_droop} vth={vddl/2}
 .model mcmp kscc_comp cmp_off={cmp_off} vddl={vddl} vth={vddl/2}
-.model mpanel_a kscc_panel rp={rp} cp=280p cmis={mis_frac * 280e-12} ctouch=40f vth={vddl/2}
-.model mpanel_b kscc_panel rp={rp} cp=280p cmis={mis_frac * 280e-12} ctouch=0 vth={vddl/2}
+.model mpanel_a kscc_panel rp={rp_a} cp=280p cmis={mis_frac * 280e-12} ctouch=40f vth={vddl/2}
+.model mpanel_b kscc_panel rp={rp_b} cp=280p cmis={mis_frac * 280e-12} ctouch=0 vth={vddl/2}
 
 * logic: kscc_cal with the bench sequencer, in Icarus (as benches/calib.sp)
 AIN [clk lcmp] [dclk dcmp] tologic
@@ -94,6 +80,7 @@ shell ln -sf $ROOT/build/rtl/calib_top.vvp calib_top.vvp
 save v(vdrv) v(vop) v(von) v(win0) v(win1) v(win2) v(rstn) v(done) v(fin) v(err)
 + v(sa0) v(sa1) v(sa2) v(sa3) v(sa4) v(sb0) v(sb1) v(sb2) v(sb3) v(sb4)
 + v(ra0) v(ra1) v(ra2) v(ra3) v(rb0) v(rb1) v(rb2) v(rb3) v(ha) v(hb)
+* start from zero, as calib.sp: the servo settles before the first window (133 us)
 stop when v(fin) > 0.6
 tran 100n 9m 0 100n uic
 * as benches/calib.sp: the record as simulated, buses and windows as integers (threshold 0.5 V)

@@ -19,6 +19,10 @@
 *           Re, Im of A = (V(VOP) - V(VON))/(V(XA) - V(XB)); of each network's admittance, its current
 *           (meter VFA, VFB) over V(FA) - V(XA), V(FB) - V(XB); of the servo's current per side,
 *           (i(VMA) - i(VMB))/2 (sunk from XA, sourced into XB), over V(VOP) - V(VON)
+*   ac      inputs in phase, 150 kHz, at the common modes 1.65 V + 1.2 V sin(theta), theta = (i + 1/2)
+*           30 deg (6 levels, as benches/model/param_pir.sp): ca_cm{m} and ca_cin_m{m}, Im / (2 pi 150 kHz)
+*           of the current into the input pins (meters VPA, VPB; amplifier and servo) plus the networks'
+*           current (VFA, VFB) over V(XA), the mean of both sides (printed)
 *   dc      the 10 kOhm set to 1 mOhm, so the DC sources force the inputs: V(XA) - V(XB) swept from -30
 *           to +30 mV in 0.5 mV steps about 1.65 V (XB mirrored by EB): record ca_dc.dat, VOD and VID.
 *           The servo's current then flows into the sources and leaves the amplifier's transfer alone.
@@ -32,13 +36,15 @@ IREF VDD IREF 10u
 RREF VDD IREF 10Meg
 XBIAS VDD VSS IREF IB_DRV IB_CA IB_MD VCM bias
 
-* the amplifier and its servo, loops closed as in the channel, meters at the loop-break points
-XAMP VDD VSS XA XB VOP VON VCM IB_CA FA FB CMC CMC NC PC ca_amp
+* the amplifier and its servo, loops closed as in the channel, meters at the loop-break points and inputs
+XAMP VDD VSS XAP XBP VOP VON VCM IB_CA FA FB CMC CMC NC PC ca_amp
 XSRV VDD VSS XAS XBS VOP VON IB_CA NC PC SV SV VSS VDD ca_servo
 VFA VON FA 0
 VFB VOP FB 0
-VMA XA XAS 0
-VMB XB XBS 0
+VPA XA XAP 0
+VPB XB XBP 0
+VMA XAP XAS 0
+VMB XBP XBS 0
 
 * output loads: the magnitude detector (holding) and the channel's wire estimates
 XMD VDD VSS VOP VON PK_RST PK_SEL CMP_CLK HA HB IB_MD magdet
@@ -64,7 +70,7 @@ RCB XB xbd 10k
 .control
 set num_threads=1
 option rshunt=1e12
-save VOP VON XA XB FA FB VFA#branch VFB#branch VMA#branch VMB#branch
+save VOP VON XA XB FA FB VFA#branch VFB#branch VMA#branch VMB#branch VPA#branch VPB#branch
 op
 let ca_vcm = (v(VOP) + v(VON))/2
 print ca_vcm
@@ -86,6 +92,23 @@ let ys_re = real(ys)
 let ys_im = imag(ys)
 wrdata ca_ac.dat a_re a_im ya_re ya_im yb_re yb_im ys_re ys_im
 destroy all
+* inputs in phase at each common mode: the current into the ca's input pins beyond its networks
+alter @VXBAC[acphase] = 0
+let m = 0
+foreach cm 0.49089 0.80147 1.33942 1.96058 2.49853 2.80911
+  set ms = "$&m"
+  alter VCMS dc = $cm
+  ac lin 1 150k 150k
+  let ya = (i(VPA) + i(VFA))/v(XA)
+  let yb = (i(VPB) + i(VFB))/v(XB)
+  let ca_cm{$ms} = $cm
+  let ca_cin_m{$ms} = imag(ya + yb)/2/(2*pi*150e3)
+  print ca_cm{$ms} ca_cin_m{$ms}
+  destroy all
+  let m = m + 1
+end
+alter @VXBAC[acphase] = 180
+alter VCMS dc = 1.65
 alter RCA 1e-3
 alter RCB 1e-3
 dc VDIF -15m 15m 0.25m

@@ -1,5 +1,5 @@
 * param_drv: the ICMFB driver's model parameters (kscc_drv): group weights of both outputs, the CM loop's
-* transconductance G(f) and the output conductance. A deck body: `python3 -m kscc.modelfit` writes it into
+* transconductance G(f) and the output admittance. A deck body: `python3 -m kscc.modelfit` writes it into
 * its run deck after a title and the corner's .include lines ($SIGNOFF_HEADER, $SIGNOFF_NETLIST).
 * Fixture: bias, drv_ota and drv_out as in the channel (VDRV DC 1.65 V through 50 ohm; code bits at 3.3 V
 *   levels through 1 kOhm, as from ls_up). Both outputs are held at AC ground: each drain reaches its node
@@ -18,7 +18,8 @@
 *   printed     drv_r_a0..drv_r_a4: r = |i_A|/|i_B| at 150 kHz with group k alone on A (B at code 0);
 *               drv_r_b0..drv_r_b4 the same with group k alone on B (A at code 0): the common gate drive
 *               cancels in the ratio, so a weight is 80 (r(2^k)/r(0) - 1) for A and 80 (r(0)/r(2^k) - 1)
-*               for B; drv_go: Re of -(i_A - i_B)/(v(XA) - v(XB)) at 150 kHz, codes 0, with XA and XB
+*               for B; drv_go and drv_co: Re and Im / (2 pi 150 kHz) of -(i_A - i_B)/(v(XA) - v(XB))
+*               at 150 kHz, codes 0, with XA and XB
 *               driven +-0.5 V (their mean stays 0: the CM loop idles). The difference of the two outputs
 *               is taken because PG and NG still move (the extracted stage couples them to XA and XB
 *               unequally: 9.3 and 6.0 mV at +-0.5 V, none with the schematic stage) and drive both outputs
@@ -129,7 +130,9 @@ alter VGA acmag = 0.5
 alter VGB acmag = 0.5
 alter @VGB[acphase] = 180
 ac lin 1 150k 150k
-let drv_go = real(-(i(VIXA) - i(VIXB))/(v(XA) - v(XB)))
-print drv_go
+let yo = -(i(VIXA) - i(VIXB))/(v(XA) - v(XB))
+let drv_go = real(yo)
+let drv_co = imag(yo)/(2*pi*150e3)
+print drv_go drv_co
 .endc
 .end

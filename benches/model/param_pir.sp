@@ -10,7 +10,8 @@
 * Points: 16 codes at 6 common modes, 1.65 V + 1.2 V sin(theta) at theta = (i + 1/2) 30 deg, i = 0..11
 *   (the 12 phases give 6 levels, each twice): equal weights average over the sine's phase, exact for
 *   anything smooth up to the 11th harmonic. 96 AC runs at 150 kHz, each on its own operating point.
-* Record (printed): pir_cm{m} (V) for m = 0..5; pir_r_m{m}_c{code} (ohm) and pir_c_m{m}_c{code} (F).
+* Record (printed): pir_cm{m} (V) for m = 0..5; pir_r_m{m}_c{code} (ohm), pir_c_m{m}_c{code} (F) and
+*   pir_cx_m{m}_c{code} (F), the X end's share of C.
 * Corner parameters used: {vdd}.
 
 VDD vdd 0 {vdd}
@@ -79,7 +80,8 @@ foreach cm 0.49089 0.80147 1.33942 1.96058 2.49853 2.80911
     ac lin 1 150k 150k
     let pir_r_m{$ms}_c{$cs} = real(1/i(VPR))
     let pir_c_m{$ms}_c{$cs} = imag(i(VSX) + i(VSP))/(2*pi*150e3)
-    print pir_r_m{$ms}_c{$cs} pir_c_m{$ms}_c{$cs}
+    let pir_cx_m{$ms}_c{$cs} = imag(i(VSX))/(2*pi*150e3)
+    print pir_r_m{$ms}_c{$cs} pir_c_m{$ms}_c{$cs} pir_cx_m{$ms}_c{$cs}
     destroy all
     let code = code + 1
   end

@@ -16,9 +16,11 @@ NOISE = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nNo. of Data Ro
 
 KNOWN = {
     "drv": dict(wa=[1.02, 1.97, 4.05, 7.9, 16.2], wb=[0.98, 2.03, 3.96, 8.1, 15.8], g0=3.52, fp=4100.0,
-                go=5.9e-6, r0=0.9996),
-    "pir": dict(r0=145.0, rs=[20.0, 40.5, 81.0, 163.0], c0=4.2e-12, cs=[0.01e-12, -0.02e-12, 0.03e-12, -0.04e-12]),
-    "ca": dict(rfb=198e3, cfb=20.05e-12, a0=305.0, fu=19.5e6, vsat=3.0, vos=50e-6, fservo=3460.0, vcm=1.6506),
+                go=5.9e-6, co=2.45e-12, r0=0.9996),
+    "pir": dict(r0=145.0, rs=[20.0, 40.5, 81.0, 163.0], c0=4.2e-12, cs=[0.01e-12, -0.02e-12, 0.03e-12, -0.04e-12],
+                cx0=1.9e-12, cxs=[0.02e-12, 0.05e-12, -0.01e-12, 0.08e-12]),
+    "ca": dict(rfb=198e3, cfb=20.05e-12, a0=305.0, fu=19.5e6, vsat=3.0, vos=50e-6, fservo=3460.0, vcm=1.6506,
+               cin=1.62e-12),
     "magdet": dict(h=[0.536, 0.545, 0.566, 0.618, 0.796, 1.108, 1.427, 1.882], droop=8.5),
     "comp": dict(off=-0.14e-3, vddl=1.2),
 }
@@ -35,7 +37,7 @@ def printed(path, values):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def drv(folder, wa, wb, g0, fp, go, r0):
+def drv(folder, wa, wb, g0, fp, go, co, r0):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     g = g0 / (1 + 1j * F_GRID / fp)
@@ -43,13 +45,14 @@ def drv(folder, wa, wb, g0, fp, go, r0):
     values = {f"drv_r_a{k}": r0 * (80 + wa[k]) / 80 for k in range(5)}
     values.update({f"drv_r_b{k}": r0 * 80 / (80 + wb[k]) for k in range(5)})
     values["drv_go"] = go
+    values["drv_co"] = co
     printed(folder / "param_drv.log", values)
 
 
 CMS = 1.65 + 1.2 * np.sin(np.radians(np.array([-75, -45, -15, 15, 45, 75])))
 
 
-def pir(folder, r0, rs, c0, cs):
+def pir(folder, r0, rs, c0, cs, cx0, cxs):
     """Floor and steps vary over the common modes about their means (the fit averages them)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -66,10 +69,16 @@ def pir(folder, r0, rs, c0, cs):
         for code in range(16):
             bits = [(code >> k) & 1 for k in range(4)]
             values[f"pir_c_m{m}_c{code}"] = c0 * (1 + 0.1 * tilt[m]) + sum(b * s for b, s in zip(bits, cs))
+    for m in range(CMS.size):
+        for code in range(16):
+            bits = [(code >> k) & 1 for k in range(4)]
+            values[f"pir_cx_m{m}_c{code}"] = cx0 * (1 - 0.1 * tilt[m]) + sum(b * s for b, s in zip(bits, cxs))
     printed(folder / "param_pir.log", values)
 
 
-def ca(folder, rfb, cfb, a0, fu, vsat, vos, fservo, vcm):
+def ca(folder, rfb, cfb, a0, fu, vsat, vos, fservo, vcm, cin):
+    """cin: the input capacitance over the drive's swing; the record's values at the common modes lean
+    with the level (an odd lean: the swing's weights are even about 1.65 V, so the fit returns cin)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     f = F_GRID
@@ -81,7 +90,11 @@ def ca(folder, rfb, cfb, a0, fu, vsat, vos, fservo, vcm):
     vod = vsat * np.tanh(a0 * (vid - vos) / vsat)
     # wrdata's sweep variable is the source swept (VID/2 about 1.65 V), then VOD and VID
     wrdata(folder / "ca_dc.dat", vid / 2, [vod, vid])
-    printed(folder / "param_ca.log", {"ca_vcm": vcm})
+    values = {"ca_vcm": vcm}
+    for m, cm in enumerate(CMS):
+        values[f"ca_cm{m}"] = cm
+        values[f"ca_cin_m{m}"] = cin * (1 + 0.2 * (cm - 1.65) / 1.2)
+    printed(folder / "param_ca.log", values)
 
 
 MD_SLOT_PEAKS = [0.1, 0.05, 0.2, 0.0, 0.5, 1.0, 1.5, 2.2]  # param_magdet's slot order

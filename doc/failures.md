@@ -396,3 +396,45 @@ Cause: the benches logic and flow simulate no cell, and signoff writes their cel
 heading line with no line end; the generator also had no netlist words for them. Fix: that file is read
 as an empty cell list, and the two benches name their netlist (the RTL in Icarus; the RTL through the
 flow). The same command then wrote the datasheet.
+
+## 2026-12-22, calibration: each code step left a DC tail that the peak detector read (design review R35)
+Symptom: in the tt calibration of the CI run of commit dbdf7ec (heavy = 1) the DC of VOP - VON moved
+between -46 and +9 mV from slot to slot near the optimum, beside a residual amplitude of 47..100 mV; the
+detector reads |DC| + amplitude. Cause: a code step puts charge on CFB, and the DC servo turns it into a
+slow tail; with 42-clock slots each code change landed 90 deg later in the drive period. Measured first
+(benches/tail.sp, schematic with the extracted output stage, servo free, on a scratch copy): one s-LSB
+left 14.7 mV at 22 clocks and a coarse step of 4 left 60.5 mV at ss_cold. Fix: the servo's integrator is
+held from reset release to done (ca_servo HOLD: a switch between the integrator and its current copies);
+with it held, one s-LSB leaves 0.92 mV at 28 clocks at ss_cold, 0.45 mV at tt, 0.24 mV at ff_hot, and
+the coarse step 0.89 mV at 36 clocks at ss_cold (3.35 mV at 28). The slot became 48 clocks (settling 28),
+the coarse trials 56 (settling 36), both multiples of the 8-clock drive period. Run: `signoff sim
+signoff/kumselfcapcal.toml tail --corner C` at tt, ss_cold, ff_hot.
+
+## 2026-12-22, tail bench: the tail depends on the drive phase at the code change
+Symptom: at ss_cold the tail of one s-LSB at 28 clocks read 0.08..1.44 mV and of the coarse step
+0.89..5.73 mV, depending only on which of the 8 clocks of the drive period took the code change
+(scratch copies of the tail bench, one per phase): about 5.8 |sin(45 deg (k - 4.1))| mV for the coarse
+step. Cause: the step's charge depends on the drive's phase when the ladder switches. Kept: the slot is a
+multiple of 8 clocks, so every code change of a calibration lands on the same phase (clock 3 of 8 after
+reset release with the product logic); the tail bench takes that phase. Not kept: moving the code change
+to the best phase (k = 4), because that phase follows the release of reset, which the product does not
+fix.
+
+## 2026-12-22, stab_servo: servo_settle could not fail (design review R30)
+Symptom: a copy of stab_servo with the servo's loop opened printed settle_us = 6.2 with 1.57 V left at
+300 us. Cause: `cross=last` took the rising crossing when the output never fell back. Fix: the last
+falling crossing, and settle_us = 1e6 with an error line when |VOP - VON| at 300 us is 20 mV or more.
+Run: the opened-loop copy (scratch, VINJ's source on NC): settle_us 1e6, |VOP - VON| 1.570 V at 300 us;
+the unchanged circuit at tt: 88.13 us.
+
+## 2026-12-22, model: 15.7 % from the transistors at the calibrated codes (design review R31)
+Symptom: at tt and codes (9, 0, 0, 10) the model read 55.1 mV against 47.6 mV on transistors; at the mid
+code (16, 0, 0, 8) the two agreed within 1.3..1.8 %. Cause (by taking the model back one piece at a
+time, tt parameters): the ladder's shunt capacitance was split half to each end, where 3.4 of its 4.2 pF
+sit at the driver's end (55.1 -> 45.3 mV with the split measured); the driver's output capacitance and
+the CA's input capacitance were missing. Fix: param_pir measures the split at every code (pir_cx),
+param_drv the driver's output capacitance (drv_co), param_ca the CA's input capacitance weighted over the
+drive's swing (ca_cin); fixed_tr runs 280 us, past the servo's settling. Run: `signoff sim
+signoff/kumselfcapcal.toml model --corner C`: model_agree_cal 0.53 % at tt, 12.87 % at ss_cold, 10.75 % at
+ff_hot. Not kept: the ladder's resistance weighted by the current over the swing (better at ff_hot and
+tt, 18.5 % at ss_cold).
