@@ -11,7 +11,8 @@
 //             R from X to PAD, C / 2 at each end; wire loads 60 fF on X, 100 fF on PAD (as
 //             benches/model/channel.sp wires the model)
 //   panel     PAD -- Rp -- E, Cp from E to ground, on the heavy side also the mismatch capacitor
-//             mis_frac Cp behind its 5 ohm switch (kscc_panel); the touch switch is open
+//             mis_frac Cp behind its 5 ohm switch (kscc_panel); the touch switch is open; Rp of
+//             electrode A is rp_a, of B rp_b
 //   CA        u = A (X_A - X_B),  A = ca_a0 / (1 + j w ca_a0 / (2 pi ca_fu));  vod = N(|u|) u
 //             RFB || CFB from VON = -vod / 2 into X_A and from VOP = +vod / 2 into X_B;
 //             the DC servo draws vod (2 pi ca_fservo / j w) / ca_rfb from X_A and puts it into X_B
@@ -33,16 +34,16 @@
 //   (31, 0, 0, 0), 3.63 V, deep in the limit, +3.8 % and -2.8 %. In both models (9, 9) is lower than its
 //   8 neighbours at 12 % on A, and it is this model's lattice optimum; the Verilog-A model calibrating
 //   with the logic in d_cosim in the run that made model_tt.svh (`make calib`, 12 % on A) ended at codes
-//   9 0 0 9 in 1.1208 ms, and the logic against this model (case heavy_a) at 9 0 0 9 in 1.121 ms.
+//   9 0 0 9 in 1.1208 ms, and the same logic against this model (case heavy_a) at 9 0 0 9 in 1.121 ms.
 // Holds: PK_RST resets the hold that PK_SEL selects (0: HA) and opens the window; CMP_CLK closes it, and
 //   the written hold then holds h of the codes in place (the codes must not move in the window: the bench
 //   checks it). A hold that is not in its window drifts at md_droop (V/s), as kscc_magdet's droop term.
 // Comparator (kscc_comp): at CMP_CLK's rise, cmp = (HA - HB > off), both holds read at lsb (1 uV, so that
 //   two codes of equal held level compare as an exact tie; 1 uV is 1/140 of the offset at tt), out 5 ns
 //   later (kscc_comp's regeneration and latch, 2 ns each), held until the next strobe; 0 from power-up.
-// The panel (heavy side, mismatch, Rp, Cp), the comparator's offset and the droop are variables that the
-// bench sets for each case through configure(); their defaults are the calibration bench's panel (12 % on
-// electrode A, Rp 1380 ohm, Cp 280 pF) and the tt parameters.
+// The panel (heavy side, mismatch, Rp of each electrode, Cp), the comparator's offset and the droop are
+// variables that the bench sets for each case through configure(); their defaults are the calibration
+// bench's panel (12 % on electrode A, Rp 1380 ohm on both, Cp 280 pF) and the tt parameters.
 `timescale 1ns / 1ps
 module kscc_chan_bhv (
     input  logic [4:0] s_a,
@@ -68,15 +69,16 @@ module kscc_chan_bhv (
   // ---- the running case's panel and comparator ----
   int  heavy    = 1;        // 1: the mismatch on electrode A, 2: on B
   real mis_frac = 0.12;     // mismatch, a fraction of cp
-  real rp       = 1380.0;   // ohm
+  real rp_a     = 1380.0;   // ohm, electrode A
+  real rp_b     = 1380.0;   // ohm, electrode B
   real cp       = 280e-12;  // F
   real off      = cmp_off;  // V, the comparator's trip point of HA - HB
   real droop    = md_droop; // V/s
   real lsb      = 1e-6;     // V, the resolution at which the holds are compared
 
-  task automatic configure(input int heavy_i, input real mis_i, input real rp_i, input real off_i,
-                           input real droop_i);
-    heavy = heavy_i; mis_frac = mis_i; rp = rp_i; off = off_i; droop = droop_i;
+  task automatic configure(input int heavy_i, input real mis_i, input real rp_a_i, input real rp_b_i,
+                           input real off_i, input real droop_i);
+    heavy = heavy_i; mis_frac = mis_i; rp_a = rp_a_i; rp_b = rp_b_i; off = off_i; droop = droop_i;
   endtask
 
   // ---- complex arithmetic on (re, im) pairs ----
@@ -92,7 +94,7 @@ module kscc_chan_bhv (
   endtask
 
   // ---- one side seen from X: ladder, pad, panel ----
-  task automatic side(input logic [3:0] code, input bit mis_on, output real yr, yi);
+  task automatic side(input logic [3:0] code, input bit mis_on, input real rp, output real yr, yi);
     real r, c, er, ei, zr, zi, pr, pi, qr, qi;
     r = pir_r0 + pir_rs0 * code[0] + pir_rs1 * code[1] + pir_rs2 * code[2] + pir_rs3 * code[3];
     c = pir_c0 + pir_cs0 * code[0] + pir_cs1 * code[1] + pir_cs2 * code[2] + pir_cs3 * code[3];
@@ -138,8 +140,8 @@ module kscc_chan_bhv (
     fb = nb / (na + nb);
     // G = drv_g0 / (1 + j w / wp)
     cdiv(drv_g0, 0.0, 1.0, W / (2.0 * PI * drv_fp), gr, gi);
-    side(ra, heavy == 1, yar, yai);
-    side(rb, heavy == 2, ybr, ybi);
+    side(ra, heavy == 1, rp_a, yar, yai);
+    side(rb, heavy == 2, rp_b, ybr, ybi);
     // A = ca_a0 / (1 + j w ca_a0 / (2 pi ca_fu)); Yf = 1 / rfb + j w cfb; Ys = (2 pi fservo / j w) / rfb
     cdiv(ca_a0, 0.0, 1.0, W * ca_a0 / (2.0 * PI * ca_fu), ar, ai);
     yfr = 1.0 / ca_rfb; yfi = W * ca_cfb;

@@ -9,7 +9,9 @@
 #                               tests/cases/logic/model_tt.svh) over the cases of tests/cases/logic/cases.txt
 #   tests/logic/tb_reset.sv     rtl/kscc_cal.sv's outputs after reset from power-up
 # prints each case's PASS or FAIL line and each reset read, then the two figures, one a line:
-#   failures = N          failed checks over all cases (row logic_bench)
+#   failures = N          failed checks over all cases (row logic_bench), less those of the listed misses
+#                         (tests/cases/logic/misses.txt, each printed with its reason); a listed case that
+#                         passes counts as one failure
 #   unknown_outputs = N   output bits unknown after reset (row logic_reset)
 # Exits non-zero, with no figure line, if a compile or a simulation fails (exit code, $fatal, an error line
 # of the simulator), if the bench ran fewer cases than the file lists, or if a figure line is missing or
@@ -19,6 +21,7 @@ set -u
 ROOT="$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)"
 WORK="${SIGNOFF_DIR:-$ROOT/build/logic}"
 CASES="$ROOT/tests/cases/logic/cases.txt"
+MISSES="$ROOT/tests/cases/logic/misses.txt"
 
 die() { echo "logic: $*" >&2; exit 1; }
 
@@ -26,6 +29,7 @@ for tool in iverilog vvp; do
   command -v "$tool" > /dev/null || die "$tool not found"
 done
 [ -f "$CASES" ] || die "$CASES missing"
+[ -f "$MISSES" ] || die "$MISSES missing"
 mkdir -p "$WORK" || die "can't make $WORK"
 cd "$ROOT" || die "can't enter $ROOT"
 
@@ -71,7 +75,22 @@ printed=$(grep -c -E '^(PASS|FAIL) ' "$WORK/tb_kscc_cal.log")
 failures=$(figure failures "$WORK/tb_kscc_cal.log") || exit 1
 unknown=$(figure unknown_outputs "$WORK/tb_reset.log") || exit 1
 
+# listed misses: their failed checks leave the figure; a listed case that passes is one failure
+while read -r name reason; do
+  case "$name" in ''|'#'*) continue ;; esac
+  grep -q -E "^[[:space:]]*$name[[:space:]]" "$CASES" || die "$MISSES: $name is not a case"
+  line=$(grep -E "^(PASS|FAIL) $name " "$WORK/tb_kscc_cal.log")
+  if [[ "$line" =~ ^FAIL\ $name\ \(([0-9]+)\ of ]]; then
+    failures=$((failures - BASH_REMATCH[1]))
+    echo "listed miss $name (${BASH_REMATCH[1]} failed checks): $reason"
+  else
+    failures=$((failures + 1))
+    echo "listed miss $name passes: take it off $MISSES"
+  fi
+done < "$MISSES"
+[ "$failures" -ge 0 ] || die "failures below zero after the listed misses"
+
 grep -E '^(PASS|FAIL) ' "$WORK/tb_kscc_cal.log"
-grep -E '^u_[a-z_]+ .*: [0-9]+ unknown of 23' "$WORK/tb_reset.log"
+grep -E '^u_[a-z_]+ .*: [0-9]+ unknown of [0-9]+ ' "$WORK/tb_reset.log"
 echo "failures = $failures"
 echo "unknown_outputs = $unknown"

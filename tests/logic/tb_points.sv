@@ -24,7 +24,7 @@ module tb_points;
       if (line.len() < 2 || line.substr(0, 0) == "#") continue;
       if ($sscanf(line, "%d %d %d %d %d %f %f", sa, sb, ra, rb, heavy, mis, rp) != 7)
         $fatal(1, "tb_points: %s: not a point: %s", path, line);
-      ch.configure(heavy, mis, rp, ch.cmp_off, ch.md_droop);
+      ch.configure(heavy, mis, rp, rp, ch.cmp_off, ch.md_droop);
       ch.amplitude(sa, sb, ra, rb, vod);
       q   = (vod / ch.ca_vsat) ** 8;
       pin = vod / ((1.0 + q) ** 0.125);
