@@ -8,7 +8,7 @@ drv_step: strength step of the segmented output stage, per code and output, from
 *     r_A(s) = |i(VIXA)| / |i(VIXB)|   (B at code 0),   r_B(s) = |i(VIXB)| / |i(VIXA)|   (A at code 0)
 *     step_pct(s) = 100 * (r(s+1) - r(s)) / r(0),  s = 0..30   (ideal: 1 unit of 80, 1.25 %)
 *   at VDRV DC = 0.45, 1.65 and 2.85 V, both outputs: 186 steps from 189 AC runs (both outputs at code 0
-*   is one circuit: r_B(0) = 1 / r_A(0)). No transients.
+*   is one circuit: r_B(0) = 1 / r_A(0)). One transient: the start.
 * Figures (every value printed is judged):
 *   step_pct      each of the 186 steps (%), locked row strength_step (0.625..1.875 % at every corner)
 *   min_step_pct  the smallest of them (%), printed once, own row strength_monotonic (min 0, over
@@ -18,15 +18,13 @@ drv_step: strength step of the segmented output stage, per code and output, from
 *   operating point does not hold the outputs' common mode on VDRV within 50 mV, when the common mode at
 *   150 kHz is off VDRV's by more than 10 % (the loop gain there is about 33 dB), or when an output
 *   current is missing. Option keepopinfo keeps each AC run's operating point for that check.
-* Operating points: ngspice solves each AC run's operating point from its own cold start (an earlier DC
-*   sweep to the same point does not carry over), so the levels are set directly, not walked. Option
-*   rshunt=1e10 (set in .control) puts 10 GOhm from every node to ground. Without it, cold starts at VDRV
-*   0.45 V with output A at codes 7 and up failed gmin and source stepping (at 1 TOhm too) and fell back
-*   to ngspice's transient operating point, which ends after 10 us with the ca servo's integrator
-*   unsettled (VOP - VON 56 mV against 14 mV settled, code 7, tt); with it gmin or source stepping
-*   converges at every point (no fallback at tt, ss_cold, ff_hot or 5 mismatch samples, schematic
-*   stage; 13..15 min a run alone). At 150 kHz no node of the bench is above about 1 MOhm (1 pF), so 10 GOhm moves r by about
-*   1e-6 (0.0001 % of the base) against 1 TOhm; 1 GOhm moved it by 1e-5.
+* Operating points: each AC run solves its own, from node sets (benches/ic/nodeset.inc) written at its
+*   level with both outputs at code 0: the state reached from zero with the supply ramped (uic), walked to
+*   each level by a DC sweep of VDRV. From them Newton's method converges at every code without gmin
+*   stepping, which each cold start took. Option rshunt=1e10 puts 10 GOhm from every node to ground (cold
+*   starts at VDRV 0.45 V, output A at codes 7 and up, failed gmin and source stepping without it). At
+*   150 kHz no node of the bench is above about 1 MOhm (1 pF), so 10 GOhm moves r by about 1e-6 (0.0001 %
+*   of the base) against 1 TOhm; 1 GOhm moved it by 1e-5.
 * Loads, as in the channel (those that set each output's 150 kHz current and the outputs' common node):
 *   pir_a and pir_b at code 0 (every bypass on) to the pads; panels 280 pF behind 1380 ohm each, both
 *   outputs alike, so that the ratio is the stage's alone; ca with its feedback tied as in the channel
@@ -44,7 +42,7 @@ drv_step: strength step of the segmented output stage, per code and output, from
 .include ../spice/ca.spice
 
 * supply and reference
-VSUP vsup 0 {vdd}
+VSUP vsup 0 dc {vdd} pwl(0 0 5u {vdd})
 RSUP vsup VDD 1
 IREF VDD iref 10u
 RREF VDD iref 10Meg
@@ -116,26 +114,39 @@ CPB ELB 0 280p
 * charge amplifier, feedback tied as in the channel
 XCA VDD 0 XA XB VOP VON VCM ibca VON VOP CMO CMO 0 VDD ca
 
+* rshunt: 10 GOhm from every node to ground; keepopinfo: each AC run's operating point as a plot of its own,
+* for the check below
+.option rshunt=1e10 keepopinfo
+.save XA XB vdrv vsup i(VIXA) i(VIXB)
 .control
 set num_threads=1
-option reltol=1e-4 method=gear
-option rshunt=1e10
-* keep each AC run's operating point as a plot of its own, for the check below
-option keepopinfo
-save XA XB vdrv vsup i(VIXA) i(VIXB)
+* no node sets on the code bits or inside drv_out, which the code changes
+set nsfree = "(s[ab]b?|[pn][ab])[0-4]|xout[.].*"
 * the supply at this corner, for the code bits' high level
-op
-let vddv = v(vsup)
+let vddv = @VSUP[dc]
 set vddval = "$&vddv"
-destroy all
 * results kept in the constants plot across analyses
 setplot const
 let rat = vector(32)
 let ra0 = 1
 let smin = 1e3
 let nbad = 0
+* defined start: both outputs at code 0, VDRV 1.65 V, from zero with the supply ramped; by 100 us the
+* servo has settled
+tran 50n 100u uic
+.include ic/nodeset.inc
+set prev = 1.65
 foreach vd 0.45 1.65 2.85
+  * the level reached from the last solution by a DC sweep of VDRV (both outputs at code 0), node sets
+  * there for the operating points of all its 63 AC runs
+  let st = ($vd - $prev)/24
+  if $vd ne $prev
+    dc VDRVS $prev $vd $&st
+  end
+  .include ic/nodeset.inc
   alter VDRVS dc=$vd
+  set prev = $vd
+  destroy all
   foreach side 0 1
     if $side = 0
       set o = A

@@ -11,14 +11,16 @@ noise: input-referred differential current noise at 150 kHz, panel attached
 * panel on electrode A (313.6 pF): s_a = 10, r_b = 9, at 3.3 V levels through 1 kOhm (as from ls_up).
 * .noise is taken at a DC operating point of the drive (1.65 V, then 0.45 and 2.85 V, walked by DC
 * sweeps): ngspice has no periodic noise analysis, so the noise over the drive cycle (the input pairs
-* hand over, the class-AB output moves) is estimated from these three points, not simulated.
+* hand over, the class-AB output moves) is estimated from these three points, not simulated. Each .noise
+* solves its operating point from node sets (benches/ic/nodeset.inc): at 1.65 V the state reached from zero
+* with the supply ramped (uic), at each other level the last point of the walk.
 * Data: noise.dat (wrdata, x y pairs): the input-referred spectra that the figures are read from, in
 * A/rtHz at 140, 150 and 160 kHz, at VDRV 1.65, 0.45 and 2.85 V in that order (python3 -m kscc.datasheet
 * plots them). No KLU (it breaks .noise). rshunt = 1 TOhm from every node to ground gives the detector's hold
 * capacitors (behind open switches) a DC path for the operating point; its noise, 0.13 fA/rtHz a node,
 * is nothing here. Corner parameters: {vdd}.
 
-VSUP vsup 0 {vdd}
+VSUP vsup 0 dc {vdd} pwl(0 0 5u {vdd})
 RSUP vsup VDD 0.5
 IREF VDD iref 10u
 RREF VDD iref 10Meg
@@ -58,20 +60,26 @@ CPB EB 0 280p
 
 IIN EA EB dc 0 ac 1
 
+.option rshunt=1e12
 .control
 set num_threads=1
-option rshunt=1e12
+* node sets on every node
+set nsfree = ""
 * each noise analysis makes a spectrum plot and an integrated plot: noise1/noise2, noise3/noise4, ...
-op
+* defined start: VDRV 1.65 V, from zero with the supply ramped; by 100 us the servo has settled
+tran 50n 100u uic
+.include ic/nodeset.inc
 noise v(VOP,VON) IIN lin 3 140k 160k
 let v = noise1.inoise_spectrum[1] * 1e12
 set in_mid = "$&v"
 dc VDRVS 1.65 0.45 -0.05
+.include ic/nodeset.inc
 alter VDRVS dc=0.45
 noise v(VOP,VON) IIN lin 3 140k 160k
 let v = noise3.inoise_spectrum[1] * 1e12
 set in_lo = "$&v"
 dc VDRVS 0.45 2.85 0.05
+.include ic/nodeset.inc
 alter VDRVS dc=2.85
 noise v(VOP,VON) IIN lin 3 140k 160k
 let v = noise5.inoise_spectrum[1] * 1e12
@@ -83,6 +91,7 @@ wrdata noise.dat noise1.inoise_spectrum noise3.inoise_spectrum noise5.inoise_spe
 * the spectrum over 1 kHz .. 10 MHz at VDRV 1.65 V, for the datasheet (prints nothing: the figures above
 * are taken before it)
 dc VDRVS 2.85 1.65 -0.05
+.include ic/nodeset.inc
 alter VDRVS dc=1.65
 noise v(VOP,VON) IIN dec 10 1k 10Meg
 wrdata noise_wide.dat noise7.inoise_spectrum

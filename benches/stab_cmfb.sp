@@ -16,20 +16,20 @@ stab_cmfb: charge-amplifier output common-mode loop gain and phase margin
 * +33.6 pF on electrode A through 10 ohm); on VOP, VON the magdet cell (holding: PK_RST, PK_SEL, CMP_CLK low
 * through 1 kOhm from 0 V; HA, HB left to their hold capacitors, comp not instantiated); wire-load
 * estimates; the differential loop closed as in the channel (FA = VON, FB = VOP). The input CM is set by
-* VDRV, a DC source through 50 ohm into drv_ota; a DC sweep walks it from 1.65 V to each level (at 1.65 V
-* an operating point) and reads the input CM reached, but each AC run solves its own operating point from
-* scratch (ngspice starts every AC analysis from its initial junction guess); here all of them converged
-* without the transient fallback at every corner (signoff sim, tt, ss_cold, ff_hot). Bias: the bias cell from
-* a 10 uA IREF with 10 MOhm across it; IB_DRV to drv_ota, IB_CA to ca, IB_MD to magdet.
+* VDRV, a DC source through 50 ohm into drv_ota. Bias: the bias cell from a 10 uA IREF with 10 MOhm across
+* it; IB_DRV to drv_ota, IB_CA to ca, IB_MD to magdet.
+* Operating points: each AC run solves its own from ngspice's initial guess, and at 0.45 V (tt) gmin and
+* source stepping failed from there. So every one starts from node sets (benches/ic/nodeset.inc): for each
+* code the state reached from zero with the supply ramped (uic), then at each level the solution reached
+* from the last one by a DC sweep of VDRV; an operating point there reads the input CM reached.
 * A measure that fails leaves pm_deg = -819 (its start value), which fails the row.
 * Measures write to /dev/null so that only the echo lines print figures; the case lines echo the
-* crossovers and the input CM reached ((XA + XB)/2 at the walk's last point) as text.
-* Convergence: ngspice option rshunt=1e12 (set in .control) puts 1 TOhm from every node to ground, so that
-* magdet's hold nodes (capacitors behind open switches) have a DC path; without it the cold operating
-* point fell back to a transient one that failed at some levels. 1 TOhm against the loops' impedances
+* crossovers and the input CM reached ((XA + XB)/2 at that operating point) as text.
+* Convergence: ngspice option rshunt=1e12 puts 1 TOhm from every node to ground, so that magdet's hold
+* nodes (capacitors behind open switches) have a DC path. 1 TOhm against the loops' impedances
 * (at most a few MOhm) moves no figure printed here.
 * Corner parameters used: {vdd}.
-VDD vdd0 0 {vdd}
+VDD vdd0 0 dc {vdd} pwl(0 0 5u {vdd})
 RVDD vdd0 VDD 0.5
 VSS VSS 0 0
 * bias: 10 uA reference into IREF; every output to the block that uses it
@@ -82,36 +82,42 @@ RSWA EA EMA 10
 CMMA EMA VSS 33.6p
 RPB PAD_B EB 1380
 CPB EB VSS 280p
+.option rshunt=1e12
+.save CMO CMI XA XB VINJ#branch
 .control
 set num_threads=1
-option rshunt=1e12
-save CMO CMI XA XB VINJ#branch
-op
+* node sets on every node (the code changes only before a start from zero)
+set nsfree = ""
 let vdd_v = @VDD[dc]
 set vddval = "$&vdd_v"
 foreach code 0 15
   if $code = 0
-    alter VRK dc = 0
-    alter VRKB dc = $vddval
+    set rk = 0
+    set rkb = $vddval
   else
-    alter VRK dc = $vddval
-    alter VRKB dc = 0
+    set rk = $vddval
+    set rkb = 0
   end
+  * defined start of each code: VDRV 1.65 V, from zero with the supply ramped; by 100 us the servo has settled
+  .include ic/zero.inc
+  alter VRK dc = $rk
+  alter VRKB dc = $rkb
+  alter VDRVS dc = 1.65
+  tran 50n 100u uic
+  set prev = 1.65
   foreach cm 1.65 0.45 2.85
-    * walk VDRV from 1.65 V to the level by a DC sweep (at 1.65 V an operating point); the input CM
-    * reached is its last point
-    set xcmv = "(the walk stopped: not read)"
-    alter VDRVS dc = $cm
-    if $cm = 1.65
-      op
-      let xcml = (v(XA) + v(XB))/2
-    else
-      let st = ($cm - 1.65)/24
-      dc VDRVS 1.65 $cm $&st
-      let xcm = (v(XA) + v(XB))/2
-      let nx = length(xcm) - 1
-      let xcml = xcm[nx]
+    * each level reached from the last solution by a DC sweep of VDRV; node sets there
+    if $cm ne $prev
+      let st = ($cm - $prev)/24
+      dc VDRVS $prev $cm $&st
     end
+    .include ic/nodeset.inc
+    alter VRK dc = $rk
+    alter VRKB dc = $rkb
+    alter VDRVS dc = $cm
+    set prev = $cm
+    op
+    let xcml = (v(XA) + v(XB))/2
     set xcmv = "$&xcml"
     alter VINJ acmag = 1
     alter IINJ acmag = 0

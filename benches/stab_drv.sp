@@ -13,16 +13,18 @@ stab_drv: ICMFB driver loop gain and phase margin, CM injection in the XA/XB sen
 *   lg150_db  |T| at 150 kHz (dB), own figure (budget: >= 30 dB)
 *   at VDRV = 0.45, 1.65, 2.85 V DC, for code 0 (both panels 280 pF / 1380 ohm) and code 31 (s_a = 31,
 *   full load: panel A 388.5 pF behind 995 ohm, the one code 31 balances; panel B 280 pF / 1380 ohm).
-*   A failed measurement prints -999. The operating points are walked from 1.65 V to each level by DC
-*   sweeps without a reset (a cold start failed at some levels at ss_cold: the loops' DC gain is high).
-*   Crossing frequencies are echoed as text beside the figures.
+*   A failed measurement prints -999. Crossing frequencies are echoed as text beside the figures.
+* Operating points: each AC run solves its own from ngspice's initial guess, and at 0.45 V (ss_cold) gmin and
+*   source stepping failed from there (the loops' DC gain is high). So every one starts from node sets
+*   (benches/ic/nodeset.inc): for each code the state reached from zero with the supply ramped (uic), then
+*   at each level the solution reached from the last one by a DC sweep of VDRV.
 * Loads: drv_out with both outputs; pir_a and pir_b at code 0 to the pads; panels Rp + Cp; ca with its
 *   feedback tied as in the channel (FA = VON, FB = VOP, CMO = CMI); bias from a 10 uA IREF with
 *   10 MOhm in parallel; ca's and drv_ota's IB from bias.
 * Corner parameters: {vdd} (supply, through 1 ohm).
 
-* supply and reference
-VSUP vsup 0 {vdd}
+* supply and reference; ramped from zero for the transient start
+VSUP vsup 0 dc {vdd} pwl(0 0 5u {vdd})
 RSUP vsup VDD 1
 IREF VDD iref 10u
 RREF VDD iref 10Meg
@@ -36,27 +38,20 @@ RDRV vdrvs vdrv 50
 XOTA VDD 0 vdrv xas xbs PG NG ibdrv drv_ota
 XOUT VDD 0 PG NG XA XB sa0 sa1 sa2 sa3 sa4 sab0 sab1 sab2 sab3 sab4 0 0 0 0 0 VDD VDD VDD VDD VDD drv_out
 
-* code of output A (3.3 V levels through 1 kOhm, as from ls_up; set in .control); output B at code 0
-VSA0 sa0s 0 dc 0
-VSA1 sa1s 0 dc 0
-VSA2 sa2s 0 dc 0
-VSA3 sa3s 0 dc 0
-VSA4 sa4s 0 dc 0
-VSAB0 sab0s 0 dc {vdd}
-VSAB1 sab1s 0 dc {vdd}
-VSAB2 sab2s 0 dc {vdd}
-VSAB3 sab3s 0 dc {vdd}
-VSAB4 sab4s 0 dc {vdd}
-RSA0 sa0s sa0 1k
-RSA1 sa1s sa1 1k
-RSA2 sa2s sa2 1k
-RSA3 sa3s sa3 1k
-RSA4 sa4s sa4 1k
-RSAB0 sab0s sab0 1k
-RSAB1 sab1s sab1 1k
-RSAB2 sab2s sab2 1k
-RSAB3 sab3s sab3 1k
-RSAB4 sab4s sab4 1k
+* code of output A (3.3 V levels through 1 kOhm, as from ls_up; set in .control): codes 0 and 31 have all
+* five bits alike, so one source drives them; output B at code 0
+VSA sas 0 dc 0
+VSAB sabs 0 dc {vdd}
+RSA0 sas sa0 1k
+RSA1 sas sa1 1k
+RSA2 sas sa2 1k
+RSA3 sas sa3 1k
+RSA4 sas sa4 1k
+RSAB0 sabs sab0 1k
+RSAB1 sabs sab1 1k
+RSAB2 sabs sab2 1k
+RSAB3 sabs sab3 1k
+RSAB4 sabs sab4 1k
 
 * the break: series sources (run 1) and injected currents (run 2), both lines alike
 VLA xas XA dc 0 ac 0
@@ -76,55 +71,46 @@ CPB ELB 0 280p
 * charge amplifier, feedback tied as in the channel
 XCA VDD 0 XA XB VOP VON VCM ibca VON VOP CMO CMO 0 VDD ca
 
+.save XA XB xas xbs vsup i(VLA) i(VLB)
+
 .control
 set num_threads=1
-option reltol=1e-4 method=gear
-save XA XB xas xbs vsup i(VLA) i(VLB)
-* no reset between runs: each operating point starts from the last solution, walked to the new
-* VDRV by a DC sweep (the loops' DC gain is high; a cold start fails at some levels)
-op
-let vddv = v(vsup)
+* node sets on every node (the code changes only before a start from zero)
+set nsfree = ""
+let vddv = @VSUP[dc]
 set vddval = "$&vddv"
-set prev = 1.65
 foreach case 0 31
-  if $prev ne 1.65
-    let st = (1.65 - $prev)/24
-    dc VDRVS $prev 1.65 $&st
-    alter VDRVS dc=1.65
-    set prev = 1.65
-  end
   if $case = 0
-    alter VSA0 dc=0
-    alter VSA1 dc=0
-    alter VSA2 dc=0
-    alter VSA3 dc=0
-    alter VSA4 dc=0
-    alter VSAB0 dc=$vddval
-    alter VSAB1 dc=$vddval
-    alter VSAB2 dc=$vddval
-    alter VSAB3 dc=$vddval
-    alter VSAB4 dc=$vddval
-    alter CPA 280p
-    alter RPA 1380
+    set sa = 0
+    set sab = $vddval
+    set cpa = 280p
+    set rpa = 1380
   else
-    alter VSA0 dc=$vddval
-    alter VSA1 dc=$vddval
-    alter VSA2 dc=$vddval
-    alter VSA3 dc=$vddval
-    alter VSA4 dc=$vddval
-    alter VSAB0 dc=0
-    alter VSAB1 dc=0
-    alter VSAB2 dc=0
-    alter VSAB3 dc=0
-    alter VSAB4 dc=0
-    alter CPA 388.5p
-    alter RPA 995
+    set sa = $vddval
+    set sab = 0
+    set cpa = 388.5p
+    set rpa = 995
   end
+  * defined start of each code: VDRV 1.65 V, from zero with the supply ramped; by 100 us the servo has settled
+  .include ic/zero.inc
+  alter VSA dc=$sa
+  alter VSAB dc=$sab
+  alter CPA $cpa
+  alter RPA $rpa
+  alter VDRVS dc=1.65
+  tran 50n 100u uic
+  set prev = 1.65
   foreach vd 1.65 0.45 2.85
+    * each level reached from the last solution by a DC sweep of VDRV
     if $vd ne $prev
       let st = ($vd - $prev)/24
       dc VDRVS $prev $vd $&st
     end
+    .include ic/nodeset.inc
+    alter VSA dc=$sa
+    alter VSAB dc=$sab
+    alter CPA $cpa
+    alter RPA $rpa
     alter VDRVS dc=$vd
     set prev = $vd
     * run 1: voltage injection
