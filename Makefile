@@ -116,12 +116,11 @@ pytest: setup
 logic:
 	bash tests/logic/run.sh
 
-# the configurations run side by side, each on its share of the 8 cores (signoff's -j: simulations at
-# once), so that no calibration run waits for a core: the channel's six calibration runs (about 50 min of
-# CPU each) on 6, the drawn stage's eight strength-step runs (about 20 min each) on 3; each one's output
-# is printed whole when all have ended
-JOBS_kumselfcapcal := 6
-JOBS_drv_out := 3
+# the configurations run side by side on the 8 cores (signoff's -j: simulations at once): the channel's
+# on 8, where its six calibration runs, the first of its benches, take 6 and the other benches run beside
+# them on the rest; the drawn stage's on 1; each one's output is printed whole when both have ended
+JOBS_kumselfcapcal := 8
+JOBS_drv_out := 1
 check: all pytest
 	@mkdir -p build/check; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
 	  case $$n in kumselfcapcal) j=$(JOBS_kumselfcapcal);; drv_out) j=$(JOBS_drv_out);; *) j=2;; esac; \

@@ -6,7 +6,8 @@ for none) and the test or run that covers it. The reviews: one of the plan befor
 three independent readings by hand arithmetic and behavioural copies, no circuit simulation); a second
 reading of the plan (three cases); a review of the first cut's netlists, benches, waveforms and CI log
 (R10..R17); a review of the plan for the drawn stage, the model and the logic (R18..R22); and a second
-reading of the first cut's netlists (R23..R29).
+reading of the first cut's netlists (R23..R29); a third review of the landed channel and of the plan for
+the parts beyond the specification (R30..R39).
 
 All figures are schematic simulations (ngspice 45, the kit's models, junction areas and estimated wire
 loads), except those that name the drawn output stage drv_out or the model: from the CI run of commit
@@ -60,7 +61,7 @@ function fails, or the plan can't be met), moderate (a figure is wrong or a marg
    * - R7
      - Hold droop over long holds at ff_hot (wrong channel picked), and 18..20 mV of CM ripple in a max() detector
      - serious
-     - Sweeps stop at the first rise (best held <= 2 slots); droop <= 2 mV at ff_hot with strobes; a differential rectifier
+     - Sweeps stop at the first rise and each starts with a forced measurement of the best (held at most 4 slots in the present sequence: two coarse r trials and their neighbours); droop <= 2 mV at ff_hot with strobes; a differential rectifier
      - magdet bench in slot timing: own rows hold_droop (+0.57..+1.30 mV), hold_cm (+0.05..+0.12 mV); offset and main_touch at every corner; CI run
    * - R8
      - Six whole-channel calibrations may not fit CI (6..60 min a run)
@@ -70,7 +71,7 @@ function fails, or the plan can't be met), moderate (a figure is wrong or a marg
    * - R9
      - Single-code sweeps stop one diagonal step short of the best lattice point (26 dB stretch unreachable)
      - moderate
-     - Each iteration ends by probing (s+1, r+1) and (s-1, r-1)
+     - Each iteration takes a diagonal sweep along (s+1, r+1) or (s-1, r-1) (at its start in the present sequence)
      - rtl/kscc_cal.sv (read); the calib runs take diagonal probes (doc/calib_tt.png); logic bench (``bash tests/logic/run.sh``), cases diagonal_a and diagonal_b: single-code sweeps stop at (8, 8) and (6, 6), the logic ends at the optima (9, 9) and (7, 7) of the behavioural channel (tt parameters); row logic_bench, CI run
    * - 2nd-1
      - The CA's CMFB budget left out the tail current that moves between its pairs: fixed folding sources would swing each output's CM current by about +-90 uA
@@ -187,3 +188,53 @@ function fails, or the plan can't be met), moderate (a figure is wrong or a marg
      - minor
      - Both start from zero with ramped supplies (uic); ca_cm takes gm from transient runs with 250 kHz tones; thd likewise
      - CI log: no fallback note for ca_cm, magdet, thd (none for ca_cm, magdet or thd in the CI run; noise and stab_drv still reach an operating point by the fallback (their rows met; doc/failures.md))
+   * - R30
+     - servo_settle could not fail: ``cross=last`` took the rising crossing when the output never fell back (a copy with the servo's loop opened printed 6.2 us with 1.57 V left at 300 us)
+     - serious
+     - The last falling crossing; settle_us = 1e6 and an error line when abs(VOP - VON) at 300 us is 20 mV or more
+     - The opened-loop copy (scratch, VINJ's source on NC), run once by hand with ``signoff sim ... stab_servo --corner tt``: settle_us 1e6, abs(VOP - VON) 1.570 V at 300 us, the row fails; the unchanged circuit at tt 88.13 us (sim); row servo_settle at every corner, CI run
+   * - R31
+     - The model agreed within 1.3..1.8 % at the mid code but read 15.7 % high at the calibrated codes at tt (55.1 against 47.6 mV); fixed_tr stopped before the servo had settled
+     - moderate
+     - The ladder's shunt capacitance split as measured (about 80 % at the driver's end), the driver's output and the CA's input capacitance in the model (doc/failures.md); fixed_tr runs 280 us
+     - Own row model_agree_cal (model.agree_cal_pct, at most 15 %) at every corner: 0.53 % at tt (sim, codes 9 0 0 10), 12.87 % at ss_cold, 10.75 % at ff_hot (sims with the logic before its slot cut; CI run); pytest test_model_bench (fixed_tr past settling)
+   * - R32
+     - Nothing checked the reset synchroniser: with rst_q_n = rst_n the logic bench printed 0 failures
+     - minor
+     - Logic bench case reset_sync: counts the clocks from reset release to the first strobe and to servo_hold
+     - ``make logic``: reset_sync passes 40 of 40 checks; on a scratch copy with rst_q_n = rst_n it fails 12 of 40 (first strobe at edge 46 instead of 48, 1321 clocks instead of 1323 in the sequence of that time); row logic_bench, CI run
+   * - R33
+     - The repository does not read as a chip team's (comment style, preambles, figures in cells, README length)
+     - moderate
+     - Not fixed here: the rewrite to the house style is the next part of the work
+     - None yet
+   * - R34
+     - Plan: a resistive demodulator input pulls the CA's loop gain below 6
+     - serious
+     - Plan finding for the frame-rate demodulator, not built yet: a gate-input transconductor ahead of the commutators
+     - None yet: stab_ca with the demodulator attached, when the demodulator is built
+   * - R35
+     - Each code step left a DC tail that the peak detector read (about 16 mV estimated at ss_cold; slot-to-slot DC -46..+9 mV near the optimum at tt)
+     - serious
+     - The servo's integrator held from reset release to done (ca_servo HOLD, the logic's servo_hold); slots of 48 clocks, 56 for a coarse trial and the slot after a coarse search, all multiples of the drive period; settling sized from the tail bench at ss_cold
+     - Own rows step_tail (benches/tail.sp, every kind of step of the sequence, at most 1 mV: 0.52 mV at tt, 0.97 at ss_cold, 0.39 at ff_hot, sims) and code_dc_mismatch (benches/code_dc.sp, 5 samples: 22.8..148.3 mV, at most 300, sim); without the hold one s-LSB left 14.7 mV at ss_cold (scratch copy); residual and cut at every corner in the CI run (README)
+   * - R36
+     - Plan: a code load, or done, comes before the channel can take a frame; the LO's phase must survive loads and resets
+     - moderate
+     - Plan finding for the frame-rate demodulator and the multiplexed receiver, not built yet
+     - None yet: the demodulator's bench after a load, and a logic case for the LO phase, when they are built
+   * - R37
+     - Plan: an idle electrode parked at VCM kicks the CA at every pair switch-over
+     - serious
+     - Plan finding for the multiplexed receiver, not built yet: idle electrodes follow the drive, or the incoming one is pre-charged; the servo held over the switch-over
+     - None yet: the multiplexer's switch-over bench, when it is built
+   * - R38
+     - The calibration could not correct a series-resistance mismatch: r went only on the light side of the s trial
+     - serious
+     - A signed r sweep (-15..15; r below zero puts the ladder on the heavy side's electrode)
+     - Logic bench cases rp_a12, rp_b12, rp_a6, rp_b6 (r = -8 or -4, the lattice's best), cp_a_rp_b12, cp_b_rp_a12 and the two out-of-reach mixes judged against the lattice's best within the ladder (8, 15); model records (``make model-records``) with Rp mismatched 3..12 % on either side, alone and with 12 % of capacitance on either side, each with the lattice's best (doc/model_records.md)
+   * - R39
+     - stab_drv and stab_cmfb (and noise, by doc/failures.md) reached their operating points only by ngspice's transient fallback
+     - minor
+     - A defined start: from zero with ramped supplies, a walk to each level, the deck loaded again with every node voltage as a node set (benches/ic/nodeset.inc); drv_step likewise
+     - Sims at tt, ss_cold, ff_hot: no fallback or stepping note; figures within 0.033 deg and 1.1e-4 pA/rtHz of the runs before; CI log of the CI run

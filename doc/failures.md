@@ -253,7 +253,7 @@ Symptom: signoff notes at tt and ss_cold (and at the crossings) that an operatin
 and of the noise bench's .noise converged only by ngspice's transient fallback; their rows are met. Cause:
 each solves its operating point from scratch with the driver, the CA, its CMFB and the DC servo together.
 Not fixed yet: an AC or .noise analysis can't start from a transient from zero as ca_cm and thd now do; a
-defined start (node sets from a transient operating point) is the next thing to try.
+defined start (node sets from a transient operating point) is the next thing to try. Fixed on 2026-12-22 (design review R39, below).
 
 ## 2026-12-21, drv_out layout: Magic extracts every finger as its own transistor
 Symptom: the first LVS-matched extraction of the drawn output stage (`signoff extract signoff/drv_out.toml
@@ -438,3 +438,45 @@ drive's swing (ca_cin); fixed_tr runs 280 us, past the servo's settling. Run: `s
 signoff/kumselfcapcal.toml model --corner C`: model_agree_cal 0.53 % at tt, 12.87 % at ss_cold, 10.75 % at
 ff_hot. Not kept: the ladder's resistance weighted by the current over the swing (better at ff_hot and
 tt, 18.5 % at ss_cold).
+
+## 2026-12-22, stab_drv, stab_cmfb, noise: defined operating points (design review R39)
+Symptom: signoff noted transient fallbacks for stab_drv (3 analyses at ss_cold) and stab_cmfb (4 at tt,
+0.45 V); the cold operating point of stab_cmfb left magdet's hold latch half-way (en = enb = 1.38 V).
+Cause: ngspice sets the circuit up again for every analysis, so no AC or .noise run keeps a solution,
+and `reset` re-reads a copy held in memory. Fix: each bench starts from zero with ramped supplies, walks
+to each level by a DC sweep, writes every node voltage and loads the deck again with them as node sets
+(benches/ic/nodeset.inc; benches/ic/zero.inc reloads it without them for a start from zero). Run:
+`signoff sim signoff/kumselfcapcal.toml BENCH --corner tt,ss_cold,ff_hot` for the three: no fallback and
+no gmin or source stepping; stab_drv's figures equal except at the analyses that fell back (pm_deg 62.4243
+-> 62.427 deg), stab_cmfb within 0.033 deg, noise within 1.1e-4 pA/rtHz.
+
+## 2026-12-22, drv_step: every operating point by gmin stepping (design review R12)
+Symptom: one drv_step run took about 6 min of CPU (8 runs in the drawn stage's check). Cause: each of
+its 189 AC runs solved its operating point cold, by dynamic gmin stepping. Fix: the same defined start
+(one start from zero, a walk to each VDRV level, node sets there for its 63 AC runs; none on the code
+bits or inside drv_out, which at ss_cold sent codes >= 5 into source stepping). Run: `signoff sim
+signoff/drv_out.toml drv_step --corner tt -j 2`: 2153 -> 416 s of CPU for tt and its 5 samples, step_pct
+within 2e-4 %-points, every mismatch sample equal.
+
+## 2026-12-22, calibration logic: fewer slots (design review R12)
+Symptom: with 48-clock slots and the old sequence (coarse first s step of 4, then the old phases) the
+12 % case took 27 slots, 1.103 ms on the logic bench and 1.1025 ms on transistors at tt (`signoff sim
+signoff/kumselfcapcal.toml calib --corner tt --at heavy=1`, codes 9 0 0 10, 30.10 dB, 1325 s of CPU),
+over the 1 ms aim. Attempts, slots and ms of the 12 % case on A on the logic bench (worst of the 12 %
+cases in brackets), the dropped ones from a scripted copy of the sequence that matched the bench:
+- coarse s step 6: 24, 0.976 (1.176); dropped, the Rp-only cases stay at 27 slots;
+- coarse s step 8: 26, 1.056 (1.216); dropped;
+- a coarse diagonal then the old phases: 18, 0.743 (1.222); dropped, the mixed cases get worse;
+- a coarse line (s + 4, r + 4) then diagonal, r and s sweeps: 16, 0.662 (1.062); dropped, Rp-only slow;
+- the same with coarse r trials of +-4 in the first r sweep: 18, 0.756 (0.929); kept;
+- coarse r only after an improving single step: 16 (0.963); dropped, worse worst case;
+- the order r, diagonal, s: 18 (1.049); dropped.
+Kept, with the slot after a coarse search 56 clocks (below): 18 slots, 0.769 ms (worst 12 % case 0.943
+ms); the bound of a stuck comparator 7.649 ms.
+
+## 2026-12-22, calibration logic: the step back after a coarse search left 2.6 mV
+Symptom: a scratch copy of the tail bench at ss_cold read 2.57 mV at 28 clocks after the step back from a
+rejected coarse trial (13, 13) to (10, 10), over the 1 mV budget; the old sequence's 13 -> 10 step of s
+had the same fault. Cause: a step of three codes at once. Fix: the slot after each coarse search is 56
+clocks too (0.60 mV at 36 clocks), about 0.013 ms a run. The tail bench now takes every kind of step of
+the sequence.
