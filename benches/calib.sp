@@ -112,7 +112,8 @@ RLD3 err 0 1Meg
 
 .control
 set num_threads=1
-set xtrtol=7
+* xtrtol 5: with 7 the ss_cold run, heavy = 2, stopped with "timestep too small" 8 us after a code change
+set xtrtol=5
 shell ln -sf $ROOT/build/rtl/calib_top.vvp calib_top.vvp
 save v(vdrv) v(vop) v(von) v(win0) v(win1) v(win2) v(rstn) v(done) v(fin) v(err)
 + v(sa0) v(sa1) v(sa2) v(sa3) v(sa4) v(sb0) v(sb1) v(sb2) v(sb3) v(sb4)

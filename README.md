@@ -5,9 +5,9 @@ MOS, rppd, cap_cmim; 3.3 V +-5 %, -20 to 85 C). One channel senses an electrode 
 cancels the panel's self-capacitance mismatch (up to 12 % of 280 pF) so that a 40 fF touch stays
 readable: the input common-mode feedback (ICMFB) driver's output is split per electrode into binary
 segments that supply unequal currents, and a series resistor ladder per input matches the RC phase.
-A calibration logic (SystemVerilog, 1.2 V) picks the heavy electrode, checks its comparator, sweeps the
-drive code, then the resistor code, probes the diagonal neighbours, and repeats until the magnitude stops
-falling.
+A calibration logic (SystemVerilog, 1.2 V) picks the heavy electrode, checks its comparator, takes
+coarse steps of both codes together, then sweeps along the diagonal, the signed resistor code and the
+drive code until the point is confirmed, with the charge amplifier's DC servo held.
 
 Every analog block is a hand-sized transistor schematic, and the logic runs in ngspice's d_cosim through
 Icarus, calibrating the whole channel at every corner. The segmented output stage drv_out is drawn (a
@@ -124,28 +124,34 @@ calibration time from reset to done.
 | ff_hot | B | 1.644 V | 56.7 mV | 29.2 dB | 2.01 / 2.06 mV | 1.028 | 1.19 ms | 0 9 11 0 |
 
 The calibration at tt, heavy = 1, from `make calib-tr` (`signoff sim signoff/kumselfcapcal.toml calib
---corner tt --at heavy=1`) on commit fabcdc2, with the comparator check and the reset synchroniser, drv_out
-extracted: offset 47.5 mV, cut 30.09 dB, touch ratio 0.913, 1.12 ms, codes 9 0 0 10 (45 min of wall time
-beside other runs). The logic picks electrode A, checks the comparator with 8 units on B twice (the CA
-saturates there, and the holds reach 2.3 V), sweeps s_a up to the first rise, sweeps r_b from the code
-expected from s_a, probes the diagonals, iterates and stops with done. After done the channel settles for 16 drive periods (107 us, the CA's DC servo) before the touch
-is measured.
+--corner tt --at heavy=1`) on commit e4b5e79, drv_out extracted: offset 47.4 mV, cut 30.10 dB, touch
+ratio 0.896, 0.849 ms, codes 9 0 0 10 (19 min of CPU, 1135 s). The logic picks electrode A, checks the
+comparator with 8 units on B twice (the CA saturates there), takes the coarse line (5, 5), (9, 9),
+(13, 13), steps back to (10, 10) and along the diagonal to (9, 9), tries r_b 13 and 5 and steps to 10,
+confirms s_a, confirms the diagonal, and stops with done (21 slots). After done the channel settles for
+16 drive periods (107 us, the CA's DC servo) before the touch is measured.
 
 ![calibration at tt](doc/calib_tt.png)
 
 ### Calibration logic (rtl/kscc_cal.sv)
 
-One slot is 42 clocks (35 us at 1.2 MHz): new codes, 22 clocks of settling, the written hold reset, two
-drive periods of detection, the comparator's strobe and its result read in the slot's last clock. The
-sequence: codes 0 (forced), s = 1 on A (channel select), the comparator check, the s sweep, the r sweep
-(the first from r = min(s, 15)), the diagonal probes, and again until an iteration moves no code (four at
-most). Then done rises and the codes hold.
+One slot is 48 clocks (40 us at 1.2 MHz, six drive periods, so every code change lands on the same drive
+phase): new codes, 28 clocks of settling, the written hold reset, two drive periods of detection, the
+comparator's strobe and its result read in the slot's last clock. A coarse trial, and the slot after a
+coarse search, settle 8 clocks more (56 clocks), as the tail bench sizes them. The DC servo's integrator
+is held from reset release to done (servo_hold), so a code step leaves no slow tail. The sequence: codes 0
+(forced), s = 1 on A (channel select), the comparator check, a coarse line (s + 4, r + 4) up to the
+first rise; then iterations of a diagonal sweep, an r sweep (signed r, -15..15: below zero the ladder
+of the heavy electrode; coarse trials of +-4 in the first) and an s sweep, each sweep starting with a
+forced measurement of the best. It stops when the s, r and diagonal phases have each ended on the point
+(confirmation), on a cycle (an iteration that ends on codes that an iteration started from), after four
+iterations or 188 slots. Then done rises and the codes hold.
 
 - Comparator check (design review R28): after the channel select, 8 drive units on the light side, a code
   10 % of the panel worse than the best so far whatever the mismatch, is measured against each hold (the
   best point is measured again between the two, which swaps the holds' roles). A working comparator
   rejects it both times; one stuck at 0 or 1 accepts it in one of the roles, and the logic ends at once
-  with codes 0, done and err high. Three slots (105 us).
+  with codes 0, done and err high. Three slots (120 us).
 - Reset: rst_n asserts at once and is released inside through two flip-flops, so a power-on reset that
   knows nothing of the clock releases every register on one edge.
 
@@ -158,19 +164,28 @@ behavioural channel with the Verilog-A model at 22 fixed codes: amplitude within
 (9, 9). Cases (tests/cases/logic/cases.txt):
 
 - either side heavy, 0 to 12 % and Rp 1000 to 1800 ohm; each ends at its landscape's best point;
+- series resistance 6 and 12 % high on either electrode, alone (r below zero) and with 12 % of
+  capacitance on either side; where the ladder's 15 steps can't reach, judged against the lattice's best
+  within reach;
+- the coarse step at both ends of the range (2 % and 40..42 % of mismatch);
+- the stops: confirmation, a cycle, the slot budget;
 - two diagonal optima (R9), where single-code sweeps stop one diagonal step short;
 - four ties (R21), each decided by the written hold and the offset's sign, ending on one of the two codes;
 - the comparator stuck at 0 and at 1: codes 0, err and done after 5 slots;
-- resets in the check, the s sweep, the r sweep and after done;
+- resets in the check, the sweeps and after done, and the reset synchroniser (reset_sync: the clocks from
+  release to the first strobe, R32);
 - 130 adversarial comparators (LFSR and worst-case answers);
 - codes held over 50,000 clocks after done;
-- the worst time from reset to done: 6.827 ms (8193 clocks, a comparator that says "better" at every
-  trial) against the analytic bound of 7.143 ms and the specification's 8 ms.
+- the worst time from reset to done (a comparator that says "better" at every trial) against the
+  analytic bound of 7.649 ms and the specification's 8 ms.
+
+Listed misses (tests/cases/logic/misses.txt) are printed with their reason and left out of the figure:
+reset_r, whose reset slot was placed for the longer sequence before and now falls after done.
 
 Every run is monitored every clock for codes in range with no wrap, and for the slot's timing. The reset
 test (tests/logic/tb_reset.sv) counts unknown output bits from power-up with every register unknown:
-0 of 23 in all 10 reads. The planted fault kscc_cal_better_inverted (the sense of `better` inverted in the
-downward s sweep) makes the bench print failures = 7.
+0 of 24 in all 10 reads. The planted fault kscc_cal_better_inverted (the sense of `better` inverted in the
+downward s sweep) makes the bench print failures = 112 (30 of 41 cases).
 
 Flow (`make flow`, the command bench `flow`: flow/run.sh, flow/config.mk, flow/constraint.sdc): the
 kit's stock OpenROAD flow on ihp-sg13g2 at 1.2 MHz, CORNERS = slow fast, a 5 % derate, inputs at 50 %

@@ -480,3 +480,11 @@ rejected coarse trial (13, 13) to (10, 10), over the 1 mV budget; the old sequen
 had the same fault. Cause: a step of three codes at once. Fix: the slot after each coarse search is 56
 clocks too (0.60 mV at 36 clocks), about 0.013 ms a run. The tail bench now takes every kind of step of
 the sequence.
+
+## 2026-12-22, calib at ss_cold, heavy = 2: "timestep too small" with the new sequence
+Symptom: `signoff sim signoff/kumselfcapcal.toml calib --corner ss_cold --at heavy=2` stopped at 384.05
+us ("timestep too small; cause unrecorded"), 8 us after the comparator check's second code change, with
+the CA saturated by 8 units on the light side and the servo held; the other five runs went through.
+Tried on copies of that run to 460 us: the sparse solver in place of KLU and gmin 1e-11 stopped at the
+same time; a 50 ns step limit and xtrtol 5 (in place of 7) went through. Kept: xtrtol 5, the smaller
+change of the two. Cause not found.
