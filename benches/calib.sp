@@ -19,7 +19,7 @@ calib: the whole channel on transistors, calibrating with the logic in d_cosim
 * 200 ns and gave the sequencer a few spurious clocks; logic outputs through dac_bridges (2 ns edges) and 500 ohm into the level shifters.
 * Corner parameters: {vdd}, {vddl}, {heavy}.
 * Time step: ngspice lowers trtol to 1 when XSPICE devices are present; here they are all digital or
-* bridges, so `set xtrtol=7` restores the analog default (in a 60 us run at tt: 4276 time points
+* bridges, so `set xtrtol` restores most of the analog default (in a 60 us run at tt: 4276 time points
 * against 6712 with trtol 1).
 * Tolerances: the configuration's (reltol 1e-4, the kit's defaults otherwise). Looser ones (abstol 100 pA,
 * vntol 10 uV, chgtol 0.1 pC) took 32251 Newton iterations for the first 260 us at tt against 58311, but
