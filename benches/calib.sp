@@ -112,14 +112,14 @@ RLD3 err 0 1Meg
 
 .control
 set num_threads=1
-* xtrtol 5: with 7 the ss_cold run, heavy = 2, stopped with "timestep too small" 8 us after a code change
-set xtrtol=5
+set xtrtol=7
 shell ln -sf $ROOT/build/rtl/calib_top.vvp calib_top.vvp
 save v(vdrv) v(vop) v(von) v(win0) v(win1) v(win2) v(rstn) v(done) v(fin) v(err)
 + v(sa0) v(sa1) v(sa2) v(sa3) v(sa4) v(sb0) v(sb1) v(sb2) v(sb3) v(sb4)
 + v(ra0) v(ra1) v(ra2) v(ra3) v(rb0) v(rb1) v(rb2) v(rb3) v(ha) v(hb)
 stop when v(fin) > 0.6
-tran 100n 9m 0 100n uic
+* 50 ns step limit: with 100 ns, runs with B heavy stopped ("timestep too small") 8 us after a check slot's code change
+tran 100n 9m 0 50n uic
 * the run stops when the sequencer's fin rises: write the record as simulated (the post script
 * resamples it), buses and windows as integers (logic threshold 0.5 V)
 let vd = v(vop) - v(von)

@@ -481,10 +481,12 @@ had the same fault. Cause: a step of three codes at once. Fix: the slot after ea
 clocks too (0.60 mV at 36 clocks), about 0.013 ms a run. The tail bench now takes every kind of step of
 the sequence.
 
-## 2026-12-22, calib at ss_cold, heavy = 2: "timestep too small" with the new sequence
-Symptom: `signoff sim signoff/kumselfcapcal.toml calib --corner ss_cold --at heavy=2` stopped at 384.05
-us ("timestep too small; cause unrecorded"), 8 us after the comparator check's second code change, with
-the CA saturated by 8 units on the light side and the servo held; the other five runs went through.
-Tried on copies of that run to 460 us: the sparse solver in place of KLU and gmin 1e-11 stopped at the
-same time; a 50 ns step limit and xtrtol 5 (in place of 7) went through. Kept: xtrtol 5, the smaller
-change of the two. Cause not found.
+## 2026-12-22, calib with B heavy: "timestep too small" 8 us after a check slot's code change
+Symptom: with the new sequence three runs with B heavy stopped ("timestep too small; cause unrecorded"),
+each 8.0..8.4 us after a code change of the comparator check (s_a 8 on the light side, or back to 0),
+with the CA saturated and the servo held: `signoff sim signoff/kumselfcapcal.toml calib --corner ss_cold
+--at heavy=2` at 384.05 us; sample 2 of `make calib-mismatch HEAVY=2` at 304.03 us; with xtrtol 5 in place
+of 7, the tt run with heavy = 2 of a CI run at 344.43 us. Tried on copies of those runs up to 40 us past
+the stop: the sparse solver in place of KLU and gmin 1e-11 stopped at the same time (ss_cold); xtrtol 5
+went through at ss_cold but stopped at tt; a 50 ns step limit (100 ns before) went through all three, with
+xtrtol 7 and with 5. Kept: the 50 ns limit with xtrtol 7. Cause not found.
