@@ -310,14 +310,13 @@ Long records on the model (`make model-records`: the parameters from `signoff si
 signoff/kumselfcapcal.toml model --corner tt -D model_parts=calib`, then `python3 -m kscc.records`):
 doc/model_records.md (generated, with its command), the calibration over mismatch 0..12 % on either
 electrode and Rp 1000..1800 ohm, the touch response over codes and the worst calibration time.
-On the parameters at tt (records of commit 412f89c, with the comparator check and the reset synchroniser:
-1071 model runs, 1.3 min with four at a time, none failed): the cut is 31.2..35.4 dB at 12 % on either
-side over Rp 1000..1800 ohm, 23.9..24.6 dB at 9 %, 20.1..21.0 dB at 6 % and 18.1..20.7 dB at 3 % (under
-20 dB at Rp 1000, 1600 and 1800 ohm: one code step, 1.25 %, is then a large share of the mismatch; the
-residual stays 36..53 mV); at 0 % the logic keeps codes 0. The worst calibration time is 1.507 ms (9 %
-on B, Rp 1000 ohm) against the 8 ms bound (1.401 ms on commit 8b9bf39, before the check's three slots). The touch response
-over the codes whose offset is within 0.8 V is 0.887..0.929 of its reference (0.909 at the calibrated
-codes).
+On the parameters at tt (records of commit 9921a09: 1119 model runs, 3.9 min with four at a time, none
+failed; doc/model_records.md): the cut over the mismatched runs is 18.4..31.3 dB, and the worst
+calibration time 1.329 ms (9 % on B, Rp 1800 ohm) against the 8 ms bound. With one electrode's series
+resistance 3..12 % high (design review R38), alone the logic puts r on the other electrode and ends on
+the lattice's best point; with 12 % of capacitance on the same electrode and Rp 9 or 12 % high the best
+point needs more than the ladder's 15 steps (best on the lattice 119 and 222 mV, at r = 15), which the
+records name.
 
 ![model: cut over mismatch and Rp](doc/model_records_cut.png)
 
