@@ -125,6 +125,19 @@ foreach code 0 15
       let xcml = xcm[nx]
     end
     set xcmv = "$&xcml"
+    * defined start of the AC runs: the deck again with the level's node voltages as node sets
+    set nsfree = ""
+    .include ic/nodeset.inc
+    option rshunt=1e11
+    save FA FB VON VOP XA XB VIA#branch VIB#branch
+    if $code = 0
+      alter VRK dc = 0
+      alter VRKB dc = $vddval
+    else
+      alter VRK dc = $vddval
+      alter VRKB dc = 0
+    end
+    alter VDRVS dc = $cm
     alter VIA acmag = 0.5
     alter VIB acmag = 0.5
     alter IIA acmag = 0

@@ -101,8 +101,8 @@ function fails, or the plan can't be met), moderate (a figure is wrong or a marg
    * - R12
      - One calib run took 47 min on one core, CI 54 min on 8 cores
      - serious
-     - Profiled (ngspice rusage, time points per clock of a slot): the 21 level shifters took about 60 % of the matrix load time; they lost their pre-driver inverters (84 MOS; restored when the calibration runs stopped at logic edges, doc/failures.md), the detector's 110 resistor units became 12 devices, the first r sweep starts at the code expected from s, the bench's clock and windows were mended, and the calib deck runs the KLU solver; the DC servo and the settled measurement windows took back part of the gain
-     - README (calib and CI times before and after); over the plan still: signoff/pending ci_time
+     - Profiled (ngspice rusage, time points per clock of a slot): the 21 level shifters took about 60 % of the matrix load time; they lost their pre-driver inverters (84 MOS; restored when the calibration runs stopped at logic edges, doc/failures.md), the detector's 110 resistor units became 12 devices, the first r sweep starts at the code expected from s, the bench's clock and windows were mended, and the calib deck runs the KLU solver; the DC servo and the settled measurement windows took back part of the gain; third round: fewer slots (a coarse line of s and r, coarse r trials, a diagonal sweep, stops on confirmation and on a cycle: 21 slots, 0.85 ms at tt against 27 slots, 1.10 ms), defined operating points for drv_step (CPU of a tt run with its samples 2153 -> 416 s), make check with the channel's calib runs first on 8 simulations at once
+     - Own row cal_time (at most 1 ms, every corner, both sides); one calib run at tt 1135 s of CPU (``signoff sim ... calib --corner tt --at heavy=1``, 100 ns step limit; the 50 ns limit that followed not timed alone); README (calib and CI times); CI time: signoff/pending ci_time while over 30 min
    * - R13
      - The review table was not where the specification puts it
      - minor

@@ -36,6 +36,12 @@ the pins, the operating conditions and the main curves (doc/ds_*.png).
 
 ## Results
 
+Newest CI run (commit 85bf698, this round's logic, hold and benches): 29 min 9 s, SIGNOFF PASS for
+drv_out and SIGNOFF FAIL for the channel, 51 of 53 items met: stab_ca at ss_cold found a railed operating
+point (mended after that run and run by `signoff sim` at the three corners only: doc/failures.md). The
+tables below are still those of commit dbdf7ec's passing run; the calibration of this round on
+transistors is under "Calibration on the whole channel" and "Calibration with mismatch".
+
 Command of every figure in this section: `signoff run signoff/kumselfcapcal.toml` (run by `make check`
 and so by `.ci/run`), at the row's corners (tt 3.3 V 27 C, ss_cold 3.135 V -20 C, ff_hot 3.465 V 85 C)
 and its fixed-seed mismatch samples; the value is the worst, with the range the run printed. ngspice 45
@@ -324,17 +330,25 @@ records name.
 
 `make calib-mismatch HEAVY=2` (`signoff sim signoff/kumselfcapcal.toml calib --corner tt --at heavy=2
 --samples 3`): the nominal run and three fixed-seed mismatch samples (the kit's MOS, rppd and cmim
-mismatch; signoff's fixed-seed samples 1, 2 and 3) at tt, on commit c7d3b36 (2026-12-21, beside the CI run), schematic. Heavy = 2 because it
-was the side that calibrated longer at tt in the runs before (1.09 against 1.05 ms).
+mismatch; signoff's fixed-seed samples 1, 2 and 3) at tt, on commit 371637d (2026-12-22, the logic and
+circuits of this round, the calib deck with a 100 ns step limit), drv_out extracted, the rest schematic.
 
 | run | offset before | offset after | cut | touch ratio | calibration time | codes s_a s_b r_a r_b |
 |---|---|---|---|---|---|---|
-| nominal | 1.515 V | 47.5 mV | 30.1 dB | 1.024 | 1.09 ms | 0 9 10 0 |
-| sample 1 | 1.454 V | 63.9 mV | 27.1 dB | 1.024 | 1.16 ms | 0 8 9 0 |
-| sample 2 | 1.353 V | 30.8 mV | 32.9 dB | 1.042 | 1.40 ms | 0 8 10 0 |
-| sample 3 | 1.497 V | 100.0 mV | 23.5 dB | 1.049 | 1.12 ms | 0 9 9 0 |
+| nominal | 1.514 V | 48.4 mV | 29.9 dB | 1.032 | 0.849 ms | 0 9 10 0 |
+| sample 1 | 1.517 V | 49.5 mV | 29.7 dB | 1.066 | 0.849 ms | 0 9 10 0 |
+| sample 2 | 1.420 V | 30.4 mV | 33.4 dB | 1.040 | 0.849 ms | 0 8 9 0 |
+| sample 3 | 1.394 V | 34.6 mV | 32.1 dB | 1.020 | 0.849 ms | 0 8 9 0 |
+
+Sample 3 read 100.0 mV and 23.5 dB in the run before the servo's hold (commit c7d3b36, below), sample 1
+63.9 mV and 27.1 dB. Sample 2 stopped at 304 us ("timestep too small", 8 us after a code change of the comparator check;
+doc/failures.md); its figures come from a copy of its folder run again with xtrtol 5 (the step limit
+still 100 ns) and `python3 -m kscc.post calib` on it.
 
 Earlier runs of the same command, kept with their failures (doc/failures.md):
+- commit c7d3b36 (2026-12-21, 42-clock slots, the servo free): nominal 47.5 mV, 30.1 dB, 1.024, 1.09 ms, 0 9 10 0;
+  sample 1 63.9 mV, 27.1 dB, 1.024, 1.16 ms, 0 8 9 0; sample 2 30.8 mV, 32.9 dB, 1.042, 1.40 ms, 0 8 10 0;
+  sample 3 100.0 mV, 23.5 dB, 1.049, 1.12 ms, 0 9 9 0.
 - commit 1b1a12c (default solver, ls_up with one inverter a latch node, touch windows 3 periods after
   done): the nominal run stopped at 1.158 ms and sample 2 at 1.438 ms ("timestep too small"); sample 3's
   post script refused its last window (the record ended 86 ns short of it); sample 1: offset 63.7 mV, cut
@@ -347,9 +361,9 @@ Earlier runs of the same command, kept with their failures (doc/failures.md):
 ### Crossings (outside CI)
 
 `make crossings`: each block's shortest bench at ff MOS 85 C 3.135 V, ss MOS with best-case passives
--20 C 3.135 V, and ff MOS with worst-case passives 85 C 3.465 V. All 25 rows met on commit 1b1a12c, with
-every block a schematic (the output stage was not drawn then; the configuration now simulates its
-extracted netlist, not rerun since); the table is in doc/crossings.md.
+-20 C 3.135 V, and ff MOS with worst-case passives 85 C 3.465 V. All 25 rows met on commit 371637d, with
+drv_out extracted and the rest schematic, no note of a transient fallback; the table is in
+doc/crossings.md.
 
 ## Set-up and use
 
@@ -415,7 +429,9 @@ Measured on this machine (8 cores). One calib run at tt on one core:
   runs on the 8 cores, other scratch simulations beside them): 61 to 71 min of CPU, 1 h 43 min to 1 h 54 min
   of wall time, against the bench's 120-minute limit;
 - in the CI run of commit 0750853 (the channel's configuration on 6 cores, the drawn stage's on 3):
-  about 57 to 69 min of CPU each (read from the running processes), 65 to 79 min from the run files being written to their records (three of them waited about 3 minutes for the model bench).
+  about 57 to 69 min of CPU each (read from the running processes), 65 to 79 min from the run files being written to their records (three of them waited about 3 minutes for the model bench);
+- 48-clock slots, the servo held, the coarse line (commit e4b5e79, the same `signoff sim` command with
+  100 ns step limit, five other calib runs beside it): 1135 s of CPU, calibration 0.849 ms.
 
 The whole CI (`.ci/run` on a clean clone beside ../shared with an empty HOME): first cut 53 min 50 s;
 commit c7d3b36 (schematic stage) 74 min 40 s with `make calib-mismatch` beside it; commit 3cbe792 (drv_out

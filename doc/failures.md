@@ -490,3 +490,20 @@ of 7, the tt run with heavy = 2 of a CI run at 344.43 us. Tried on copies of tho
 the stop: the sparse solver in place of KLU and gmin 1e-11 stopped at the same time (ss_cold); xtrtol 5
 went through at ss_cold but stopped at tt; a 50 ns step limit (100 ns before) went through all three, with
 xtrtol 7 and with 5. Kept: the 50 ns limit with xtrtol 7. Cause not found.
+
+## 2026-12-22, stab_ca at ss_cold: an empty loop after the servo's hold switch
+Symptom: in the CI run of commit 85bf698 stab_ca at ss_cold printed no crossover for code 15 at VDRV
+0.45 V (loop gain 0.0057 at 150 kHz: an operating point with the CA railed); rows ca_stability and
+ca_loop_gain unmeasured there, SIGNOFF FAIL for the channel, the other 51 items met. Cause: the AC runs
+solve their operating point cold, and with the hold switch's nodes in the servo that solution found
+another state. Fix: the defined start of design review R39: at each level the deck is loaded again with
+the walk's node voltages as node sets (benches/ic/nodeset.inc). Run: `signoff sim
+signoff/kumselfcapcal.toml stab_ca --corner ss_cold,tt,ff_hot`: ca_stability 96.917 deg at ss_cold,
+ca_loop_gain 6.610 at ff_hot (96.917 and 6.610 in the CI run of commit dbdf7ec), no fallback note. Not
+run since in a whole CI run.
+
+## 2026-12-22, datasheet: the generator does not read the new model records
+Symptom: `make datasheet DS_ARGS="--root ..."` on the CI run of commit 85bf698 stopped: "doc/model_records.md:
+no generated-by line, cut summary or worst calibration time". Cause: the records' page gained a section
+and a new heading, and kscc/datasheet.py reads the old one. Not fixed yet: doc/datasheet.md is still the
+one of commit dbdf7ec's run.
