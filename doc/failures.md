@@ -505,5 +505,6 @@ run since in a whole CI run.
 ## 2026-12-22, datasheet: the generator does not read the new model records
 Symptom: `make datasheet DS_ARGS="--root ..."` on the CI run of commit 85bf698 stopped: "doc/model_records.md:
 no generated-by line, cut summary or worst calibration time". Cause: the records' page gained a section
-and a new heading, and kscc/datasheet.py reads the old one. Not fixed yet: doc/datasheet.md is still the
-one of commit dbdf7ec's run.
+and a new heading, and kscc/datasheet.py read the old one. Fix: the reader takes both forms of the
+worst-time line; the same command then wrote a datasheet of that run into a scratch folder. doc/datasheet.md
+stays the one of commit dbdf7ec's passing run until a passing run of this round.
