@@ -472,6 +472,14 @@ def fmt(v, spec="{:.3g}"):
     return spec.format(v) if isinstance(v, (int, float)) and np.isfinite(v) else "-"
 
 
+def codes_status(r):
+    """A record's final codes (s_a s_b r_a r_b, or '-') and its status cell."""
+    codes = (" ".join(str(int(r[k])) for k in ("code_sa", "code_sb", "code_ra", "code_rb"))
+             if "code_rb" in r else "-")
+    status = "ok" if r["status"] == "ok" else "failed: " + r["message"].replace("|", "/")
+    return codes, status
+
+
 def heavy_name(h):
     return {1: "A", 2: "B"}.get(h, "none")
 
@@ -583,9 +591,7 @@ def series_section(rows):
              "| model at best (mV) | the ladder reaches | status |")
     L.append("|---|---|---|---|---|---|---|---|---|---|---|---|")
     for r in ser:
-        codes = (" ".join(str(int(r[k])) for k in ("code_sa", "code_sb", "code_ra", "code_rb"))
-                 if "code_rb" in r else "-")
-        status = "ok" if r["status"] == "ok" else "failed: " + r["message"].replace("|", "/")
+        codes, status = codes_status(r)
         cap = f"{r['mis_pct']} % on {heavy_name(r['heavy'])}" if r["mis_pct"] else "none"
         L.append(f"| {r['rp_a']:g} / {r['rp_b']:g} | {cap} | {fmt(r.get('offset_before_v'), '{:.4g}')} | "
                  f"{fmt(r.get('offset_peak_v', float('nan')) * 1e3, '{:.3g}')} | "
@@ -675,9 +681,7 @@ def write_doc(rows, ref, params_file, outdir, docdir, command, corner, wall_s, j
              "| calibration time (ms) | codes s_a s_b r_a r_b | side the logic took | status |")
     L.append("|---|---|---|---|---|---|---|---|---|---|---|")
     for r in cal:
-        codes = (" ".join(str(int(r[k])) for k in ("code_sa", "code_sb", "code_ra", "code_rb"))
-                 if "code_rb" in r else "-")
-        status = "ok" if r["status"] == "ok" else "failed: " + r["message"].replace("|", "/")
+        codes, status = codes_status(r)
         L.append(f"| {r['mis_pct']} % | {heavy_name(r['heavy'])} | {r['rp_ohm']} | "
                  f"{fmt(r.get('offset_before_v'), '{:.4g}')} | "
                  f"{fmt(r.get('offset_peak_v', float('nan')) * 1e3, '{:.3g}')} | "
