@@ -382,6 +382,28 @@ LOGIC_WORDS = {
 }
 
 
+# the channel pin that each logic port drives or reads (the level shifters of spice/channel.spice)
+LOGIC_TO_CHANNEL = {
+    "cmp": "LCMP", "s_a": "LSA0..4", "s_b": "LSB0..4", "r_a": "LRA0..3", "r_b": "LRB0..3",
+    "pk_rst": "LPKRST", "pk_sel": "LPKSEL", "cmp_clk": "LCMPCLK", "servo_hold": "LHOLD",
+}
+
+
+def wiring(lpins, ports):
+    """Each logic pin's channel pin; every 1.2 V port of the channel is wired to exactly one logic pin."""
+    wired = []
+    for p in lpins:
+        names = LOGIC_TO_CHANNEL.get(p["name"], "")
+        m = re.fullmatch(r"([A-Z]+)(\d+)\.\.(\d+)", names)
+        wired += [f"{m[1]}{k}" for k in range(int(m[2]), int(m[3]) + 1)] if m else ([names] if names else [])
+        p["channel"] = names or "-"
+    logic_ports = [q for q in ports if q.startswith("L")]
+    if sorted(wired) != sorted(logic_ports):
+        raise DatasheetError("the logic's pins and the channel's 1.2 V ports differ: logic wires "
+                             f"{' '.join(sorted(wired))}, channel has {' '.join(sorted(logic_ports))}")
+    return lpins
+
+
 def logic_pins(text):
     """The ports of module kscc_cal: direction, width, name and the comment beside it."""
     m = re.search(r"module\s+kscc_cal\b.*?\)\s*\(\s*(.*?)\n\s*\);", text, re.S)
@@ -464,6 +486,13 @@ def cell(text):
     return str(text).replace("|", r"\|").replace("\n", " ")
 
 
+# words beside a row's locked description
+ROW_NOTES = {
+    "offset": "the figure is the 150 kHz amplitude of VOP - VON; the peak, which adds the servo's DC and "
+              "the harmonics, is not what this row reports",
+}
+
+
 def rows_table(cfg, rows, run):
     """The markdown table of one configuration's rows."""
     head = ["row", "what", "value: worst (where)", "values by place", "limit", "met", "corners", "netlist", "run"]
@@ -481,7 +510,8 @@ def rows_table(cfg, rows, run):
         nets = ", ".join(dict.fromkeys(v["netlist"] for v in vals)) or "-"
         per = by_corner(cfg, vals)
         lines.append("| " + " | ".join(cell(x) for x in (
-            row["name"], row.get("about", ""), worst, per, limit_text(row), met, corners_text(cfg, r), nets,
+            row["name"], row.get("about", "") + (f" ({ROW_NOTES[row['name']]})" if row["name"] in ROW_NOTES else ""),
+            worst, per, limit_text(row), met, corners_text(cfg, r), nets,
             run)) + " |")
     return "\n".join(lines)
 
@@ -600,7 +630,7 @@ def _generate(root, commit, sims, out, scratch):
     short = commit.short
     chan = cfgs["kumselfcapcal"]
     described, ports = channel_pins(commit.read("spice/channel.spice"))
-    lpins = logic_pins(commit.read("rtl/kscc_cal.sv"))
+    lpins = wiring(logic_pins(commit.read("rtl/kscc_cal.sv")), ports)
     rec = records_summary(commit.read("doc/model_records.md"))
 
     # the plots go to the scratch folder first: nothing reaches --out unless every part was made
@@ -648,7 +678,8 @@ def _generate(root, commit, sims, out, scratch):
         f"`signoff run signoff/kumselfcapcal.toml` (`make check`) of commit {short}, calib at "
         f"{', '.join(dict.fromkeys(b[0] for b in bars))}, heavy = 1 (12 % on A) and 2 (on B); {nets}. "
         f"Offset = the 150 kHz amplitude of VOP - VON at codes 0 (before) and at the calibrated codes (after; "
-        f"row offset, {limit_text(row_of['offset'])}), as each run printed them.",
+        f"row offset, {limit_text(row_of['offset'])}), as each run printed them. The row reports this "
+        f"amplitude, not the peak of VOP - VON, which adds the servo's DC and the harmonics.",
         f"the calib runs' post.log in {check_run}", plots.ds_offset, bars, row_of["offset"]["max"])
 
     lad = []
@@ -748,8 +779,12 @@ def document(cfgs, reps, tables, inputs, described, ports, lpins, rec, figs, sho
          "currents (1.25 % of the drive a step, 31 steps), and a series resistor ladder per input (16 codes "
          "in steps of about 20 ohm) matches the RC phase. A charge amplifier senses the difference, a magnitude "
          "detector and a StrongARM comparator judge each code, and a calibration logic (SystemVerilog, 1.2 V, "
-         "through level shifters) picks the heavy electrode, checks its comparator (a failed check ends with codes 0 and err), sweeps the drive code, then the resistor code, "
-         "probes the diagonal neighbours and repeats until the magnitude stops falling. A Verilog-A model of "
+         "through level shifters) judges one code a slot of 48 clocks (40 us). It holds the charge amplifier's DC "
+         "servo from reset release to done (servo_hold, pin LHOLD), picks the heavy electrode, checks its "
+         "comparator (a failed check ends with codes 0 and err), climbs a coarse line of drive and resistor "
+         "codes in steps of 4 until the magnitude rises, then runs iterations of a diagonal sweep, a resistor "
+         "sweep and a drive sweep. It stops when the three sweeps end on one point, when an iteration ends "
+         "where an earlier one started, or after four iterations or 188 slots. A Verilog-A model of "
          "the channel, whose parameters come from block simulations at each corner, runs the same logic.", ""]
 
     L += ["## Pins", "", "### Channel (spice/channel.spice, subcircuit `channel`)", "",
@@ -757,10 +792,10 @@ def document(cfgs, reps, tables, inputs, described, ports, lpins, rec, figs, sho
     L += [f"| {cell(names)} | {cell(what)} |" for names, what in described]
     L += ["", f"Port order: `{' '.join(ports)}`.", "",
           "### Calibration logic (rtl/kscc_cal.sv, module `kscc_cal`, 1.2 V)", "",
-          "| pin | direction | width | what |", "|---|---|---|---|"]
+          "| pin | direction | width | channel pin | what |", "|---|---|---|---|---|"]
     for p in lpins:
         w = p["width"] or "1"
-        L.append(f"| {p['name']} | {p['dir']} | {w} | {cell(p['what'])}" +
+        L.append(f"| {p['name']} | {p['dir']} | {w} | {p['channel']} | {cell(p['what'])}" +
                  (f" ({cell(p['note'])})" if p["note"] else "") + " |")
 
     vdd = [c["vdd"] for c in chan["corners"]]

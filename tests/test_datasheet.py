@@ -157,6 +157,10 @@ def test_pins_of_the_channel_and_logic():
     pins = {p["name"]: p for p in ds.logic_pins(commit.read("rtl/kscc_cal.sv"))}
     assert pins["s_a"]["width"] == "[4:0]" and pins["s_a"]["dir"] == "output"
     assert pins["err"]["what"] == "the comparator check failed: codes 0 (with done)"
+    wired = {p["name"]: p["channel"] for p in ds.wiring(list(pins.values()), ports)}
+    assert wired["servo_hold"] == "LHOLD" and wired["s_b"] == "LSB0..4" and wired["done"] == "-"
+    with pytest.raises(ds.DatasheetError, match="channel has .*LHOLD"):
+        ds.wiring([p for p in pins.values() if p["name"] != "servo_hold"], ports)
     text = commit.read("spice/channel.spice").replace("*   IREF          10 uA", "*   IREFX         10 uA")
     with pytest.raises(ds.DatasheetError, match="ports without a comment: IREF"):
         ds.channel_pins(text)

@@ -27,20 +27,15 @@ the pins, the operating conditions and the main curves (doc/ds_*.png).
                        ^  CM of XA, XB (split input devices)      +-- XB (80 + s_b units) -- pir B (r_b) -- PAD_B -- Rp -- Cp (electrode B)
                        +------------------------------------------+
  XA, XB --> ca: folded cascode, complementary steered input, RFB 200k || CFB 20p, CMFB --> VOP, VON
-            + DC servo: VOP - VON integrated on 12 pF, current sources back into XA, XB (the driver's DC)
+            + DC servo: VOP - VON integrated on 12 pF, current sources back into XA, XB (the driver's DC); held while HOLD
  VOP, VON --> magdet (differential rectifier, holds HA/HB, roles swap; window latch PK_RST .. CMP_CLK) --> comp (StrongARM + SR latch)
- comp --> ls_dn --> kscc_cal (1.2 V logic, 1.2 MHz) --> ls_up x 21 --> s_a, s_b, r_a, r_b, PK_RST, PK_SEL, CMP_CLK
+ comp --> ls_dn --> kscc_cal (1.2 V logic, 1.2 MHz) --> ls_up x 22 --> s_a, s_b, r_a, r_b, PK_RST, PK_SEL, CMP_CLK, HOLD
+                    kscc_cal servo_hold --> LHOLD --> HOLD: the DC servo held from reset release to done
                     kscc_cal --> done, err (1.2 V status: calibration ended; comparator check failed, codes 0)
  bias: mirrors from the 10 uA IREF; VCM = VDD/2
 ```
 
 ## Results
-
-Newest CI run (commit 85bf698, this round's logic, hold and benches): 29 min 9 s, SIGNOFF PASS for
-drv_out and SIGNOFF FAIL for the channel, 51 of 53 items met: stab_ca at ss_cold found a railed operating
-point (mended after that run and run by `signoff sim` at the three corners only: doc/failures.md). The
-tables below are still those of commit dbdf7ec's passing run; the calibration of this round on
-transistors is under "Calibration on the whole channel" and "Calibration with mismatch".
 
 Command of every figure in this section: `signoff run signoff/kumselfcapcal.toml` (run by `make check`
 and so by `.ci/run`), at the row's corners (tt 3.3 V 27 C, ss_cold 3.135 V -20 C, ff_hot 3.465 V 85 C)
@@ -51,31 +46,32 @@ is its schematic (spice/*.spice, with junction areas and estimated wire loads). 
 says which: "drv_out extracted" means the rest of that bench is schematic; "model" is the Verilog-A model
 with its parameters from that corner's block simulations (below, Channel model). signoff's words "met on
 the schematic" mean that the configuration (kind models) has no layout of its own to judge a row on; the
-column says what was simulated. Run of 2026-12-22 on commit dbdf7ec.
+column says what was simulated. Run of 2026-12-23 on commit 4b429d8 (`.ci/run` on a clean clone with an
+empty HOME): SIGNOFF PASS for both configurations.
 
 | row | figure as signoff printed it: worst value (limit) where; range over corners, heavy sides and samples | netlist |
 |---|---|---|
-| model_cut | 31.2162 dB (at least 20) at tt | model |
-| model_cut_stretch | stretch row (gates nothing), met on the schematic: 31.2162 dB (at least 26) at tt | model |
-| model_cal_time | 1.4375 ms (at most 8) at tt; 3 values from 1.1575 to 1.4375 | model |
-| offset | 0.0566957 V (at most 0.8) at ff_hot heavy=2; 6 values from 0.041285 to 0.056696 | drv_out extracted |
-| driver_thd | -53.0903 dBc (at most -36) at ff_hot; 6 values from -56.092 to -53.09 | drv_out extracted |
-| driver_thd_stretch | stretch row (gates nothing), met on the schematic: -53.0903 dBc (at most -46) at ff_hot; 6 values from -56.092 to -53.09 | drv_out extracted |
+| model_cut | 30.1775 dB (at least 20) at tt | model |
+| model_cut_stretch | stretch row (gates nothing), met on the schematic: 30.1775 dB (at least 26) at tt | model |
+| model_cal_time | 0.8892 ms (at most 8) at ff_hot; 3 values from 0.7692 to 0.8892 | model |
+| offset | 0.0594456 V (at most 0.8) at ff_hot heavy=1; 6 values from 0.041223 to 0.059446; the 150 kHz amplitude of VOP - VON, not its peak (which adds the servo's DC and the harmonics) | drv_out extracted |
+| driver_thd | -53.0902 dBc (at most -36) at ff_hot; 6 values from -56.092 to -53.09 | drv_out extracted |
+| driver_thd_stretch | stretch row (gates nothing), met on the schematic: -53.0902 dBc (at most -46) at ff_hot; 6 values from -56.092 to -53.09 | drv_out extracted |
 | ladder_step | 23.308 ohm (at least 14, at most 26) at ss_cold; 6 values from 17.573 to 23.308 | schematic |
 | ladder_monotonic | 1 (at least 1) at tt; 3 values from 1 to 1 | schematic |
-| noise | 4.21186 pA/rtHz (at most 20) at tt | drv_out extracted |
-| power | 3.76957 mW (at most 6) at tt | drv_out extracted |
-| model_agree | 1.77093 % (at most 15) at ff_hot; 3 values from 1.256 to 1.7709 | model against transistors (drv_out extracted) |
-| main_cut | 29.8932 dB (at least 20) at tt heavy=2; 2 values from 29.893 to 30.09 | drv_out extracted |
-| main_touch | 0.908177 (at least 0.8) at ss_cold heavy=1; 6 values from 0.90818 to 1.0279 | drv_out extracted |
-| driver_stability | 53.9827 deg (at least 45) at tt; 18 values from 53.983 to 66.35 | drv_out extracted |
+| noise | 4.21191 pA/rtHz (at most 20) at tt | drv_out extracted |
+| power | 3.7696 mW (at most 6) at tt | drv_out extracted |
+| model_agree | 1.47775 % (at most 15) at tt; 3 values from 0.8476 to 1.4777 | model against transistors (drv_out extracted) |
+| main_cut | 29.9009 dB (at least 20) at tt heavy=2; 2 values from 29.901 to 30.097 | drv_out extracted |
+| main_touch | 0.872807 (at least 0.8) at ss_cold heavy=1; 6 values from 0.87281 to 1.0523 | drv_out extracted |
+| driver_stability | 53.9828 deg (at least 45) at tt; 18 values from 53.983 to 66.349 | drv_out extracted |
 | ca_stability | 96.9173 deg (at least 45) at ss_cold; 18 values from 96.917 to 104.19 | drv_out extracted |
-| cmfb_stability | 88.7055 deg (at least 45) at ss_cold; 18 values from 88.706 to 113.22 | drv_out extracted |
+| cmfb_stability | 88.732 deg (at least 45) at ss_cold; 18 values from 88.732 to 113.26 | drv_out extracted |
 | ladder_step_mismatch | 22.268 ohm (at least 14, at most 26) at tt sample 15; 40 values from 18.6 to 22.268 | schematic |
-| driver_thd_mismatch | -51.3903 dBc (at most -36) at tt sample 1; 10 values from -55.44 to -51.39 | drv_out extracted |
+| driver_thd_mismatch | -51.3908 dBc (at most -36) at tt sample 1; 10 values from -55.44 to -51.391 | drv_out extracted |
 | logic_bench | 0 (at most 0) at tt | logic (Icarus, behavioural channel at tt) |
 | logic_reset | 0 (at most 0) at tt | logic (Icarus) |
-| flow_setup | 82.0865 ns (at least 0) at tt | logic, routed (stock OpenROAD flow, slow and fast Liberty) |
+| flow_setup | 82.0273 ns (at least 0) at tt | logic, routed (stock OpenROAD flow, slow and fast Liberty) |
 | flow_hold | 0.1238 ns (at least 0) at tt | logic, routed (stock OpenROAD flow, slow and fast Liberty) |
 | flow_routing | 0 (at most 0) at tt | logic, routed (stock OpenROAD flow, slow and fast Liberty) |
 
@@ -83,15 +79,15 @@ The project's own rows (design-review findings kept as rows; doc/design_review.r
 
 | row | figure as signoff printed it (bound from the architecture's budgets) | netlist |
 |---|---|---|
-| ca_cm_ripple | 8.674 mV (at most 20) at ss_cold; 3 values from 7.832 to 8.674 | drv_out extracted |
-| ca_gm | 2.03922 mS (at least 1.5) at ff_hot; 3 values from 2.0392 to 2.4753 | drv_out extracted |
-| ca_loop_gain | 6.60959 (at least 6) at ff_hot; 18 values from 6.6096 to 9.3677 | drv_out extracted |
-| driver_loop_gain | 32.3433 dB (at least 30) at ff_hot; 18 values from 32.343 to 34.47 | drv_out extracted |
+| ca_cm_ripple | 8.673 mV (at most 20) at ss_cold; 3 values from 7.831 to 8.673 | drv_out extracted |
+| ca_gm | 2.03873 mS (at least 1.5) at ff_hot; 3 values from 2.0387 to 2.4753 | drv_out extracted |
+| ca_loop_gain | 6.60966 (at least 6) at ff_hot; 18 values from 6.6097 to 9.3677 | drv_out extracted |
+| driver_loop_gain | 32.3432 dB (at least 30) at ff_hot; 18 values from 32.343 to 34.47 | drv_out extracted |
 | ladder_switch_cap | 0 pF (at most 0.3) at tt; 3 values from 0 to 0 | schematic |
-| hold_droop | 1.29544 mV (at least -2, at most 2) at ff_hot; 3 values from 0.57397 to 1.2954 | schematic |
-| hold_cm | 0.116561 mV (at least -2, at most 2) at ff_hot; 3 values from 0.048281 to 0.11656 | schematic |
-| hold_creep | 1.05948 mV (at least -2, at most 2) at ff_hot; 3 values from 0.54493 to 1.0595 | schematic |
-| hold_equal | 0.900786 mV (at least -2, at most 2) at ff_hot; 3 values from 0.70109 to 0.90079 | schematic |
+| hold_droop | 1.29405 mV (at least -2, at most 2) at ff_hot; 3 values from 0.57262 to 1.294 | schematic |
+| hold_cm | 0.115624 mV (at least -2, at most 2) at ff_hot; 3 values from 0.0481 to 0.11562 | schematic |
+| hold_creep | 1.0712 mV (at least -2, at most 2) at ff_hot; 3 values from 0.55253 to 1.0712 | schematic |
+| hold_equal | 0.319524 mV (at least -2, at most 2) at ff_hot; 3 values from 0.10591 to 0.31952 | schematic |
 | hold_compare | 1 (at least 1) at tt; 3 values from 1 to 1 | schematic |
 | hold_compare_mismatch | 1 (at least 1) at tt sample 1; 10 values from 1 to 1 | schematic |
 | ls_up_delay | 23.34 ns (at most 50) at ss_cold; 12 values from 3.225 to 23.34 | schematic |
@@ -102,40 +98,45 @@ The project's own rows (design-review findings kept as rows; doc/design_review.r
 | ls_dn_edge | 9.053 ns (at most 50) at ss_cold; 12 values from 0.391 to 9.053 | schematic |
 | ls_dn_swing | 100 % (at least 95) at tt; 3 values from 100 to 100 | schematic |
 | ls_dn_powerup | 1 (at least 1) at tt; 3 values from 1 to 1 | schematic |
-| thd_ca_guard | 0.686965 V (at most 1) at ff_hot; 3 values from 0.65745 to 0.68697 | drv_out extracted |
-| thd_ca_guard_mismatch | 0.804494 V (at most 1) at tt sample 4; 5 values from 0.56922 to 0.80449 | drv_out extracted |
-| ca_dc | 0.0163201 V (at most 0.3) at ff_hot; 3 values from 0.011245 to 0.01632 | drv_out extracted |
-| ca_dc_mismatch | 0.0767741 V (at most 0.3) at tt sample 2; 5 values from 0.050088 to 0.076774 | drv_out extracted |
-| servo_stability | 80.4817 deg (at least 45) at ss_cold; 9 values from 80.482 to 81.462 | drv_out extracted |
-| servo_dc_gain | 281.944 (at least 6) at ss_cold; 9 values from 281.94 to 334.47 | drv_out extracted |
-| servo_z150 | 1.5083 % (at most 2) at ff_hot; 9 values from 0.8191 to 1.5083 | drv_out extracted |
-| servo_range | 9.90344 uA (at least 8) at ff_hot; 9 values from 9.9034 to 9.9212 | drv_out extracted |
-| servo_settle | 103.157 us (at most 150) at ss_cold; 3 values from 74.552 to 103.16 | drv_out extracted |
+| thd_ca_guard | 0.686971 V (at most 1) at ff_hot; 3 values from 0.65746 to 0.68697 | drv_out extracted |
+| thd_ca_guard_mismatch | 0.804495 V (at most 1) at tt sample 4; 5 values from 0.56918 to 0.80449 | drv_out extracted |
+| ca_dc | 0.0163107 V (at most 0.3) at ff_hot; 3 values from 0.011147 to 0.016311 | drv_out extracted |
+| ca_dc_mismatch | 0.0768409 V (at most 0.3) at tt sample 2; 5 values from 0.050087 to 0.076841 | drv_out extracted |
+| servo_stability | 80.4843 deg (at least 45) at ss_cold; 9 values from 80.484 to 81.465 | drv_out extracted |
+| servo_dc_gain | 280.334 (at least 6) at ss_cold; 9 values from 280.33 to 332.41 | drv_out extracted |
+| servo_z150 | 1.5081 % (at most 2) at ff_hot; 9 values from 0.819 to 1.5081 | drv_out extracted |
+| servo_range | 9.90357 uA (at least 8) at ff_hot; 9 values from 9.9036 to 9.9214 | drv_out extracted |
+| servo_settle | 103.339 us (at most 150) at ss_cold; 3 values from 74.631 to 103.34 | drv_out extracted |
+| step_tail | 0.970646 mV (at most 1) at ss_cold; 3 values from 0.3947 to 0.97065 | drv_out extracted |
+| code_dc_mismatch | 148.274 mV (at most 300) at tt sample 1; 5 values from 22.776 to 148.27 | drv_out extracted |
+| cal_time | 0.88915 ms (at most 1) at ff_hot heavy=2; 6 values from 0.76915 to 0.88915 | drv_out extracted |
+| model_agree_cal | 12.8698 % (at most 15) at ss_cold; 3 values from 0.52845 to 12.87 | model against transistors (drv_out extracted) |
 
 ### Calibration on the whole channel
 
 The `calib` bench in the same run: the product logic kscc_cal in Icarus through d_cosim, every analog
 block on transistors (drv_out extracted, the rest schematic), the 12 % on electrode A (heavy = 1) or B
-(heavy = 2). Offset = 150 kHz amplitude of
-VOP - VON; touch = |phasor with the 40 fF - phasor without|, reference at codes 0 on a matched panel;
-calibration time from reset to done.
+(heavy = 2). Offset = the 150 kHz amplitude of VOP - VON (row offset reports this amplitude, not the
+peak of VOP - VON, which adds the servo's DC and the harmonics); touch = |phasor with the 40 fF - phasor
+without|, reference at codes 0 on a matched panel; calibration time from reset to done.
 
 | corner | heavy | offset before | offset after | cut | touch ref / after | touch ratio | calibration time | codes s_a s_b r_a r_b |
 |---|---|---|---|---|---|---|---|---|
-| tt | A | 1.517 V | 47.5 mV | 30.1 dB | 1.85 / 1.69 mV | 0.913 | 1.12 ms | 9 0 0 10 |
-| tt | B | 1.514 V | 48.5 mV | 29.9 dB | 1.85 / 1.90 mV | 1.024 | 1.16 ms | 0 9 10 0 |
-| ss_cold | A | 1.400 V | 41.3 mV | 30.6 dB | 1.71 / 1.55 mV | 0.908 | 1.12 ms | 9 0 0 9 |
-| ss_cold | B | 1.397 V | 45.1 mV | 29.8 dB | 1.71 / 1.75 mV | 1.022 | 1.16 ms | 0 9 9 0 |
-| ff_hot | A | 1.647 V | 56.6 mV | 29.3 dB | 2.01 / 1.85 mV | 0.922 | 1.16 ms | 9 0 0 11 |
-| ff_hot | B | 1.644 V | 56.7 mV | 29.2 dB | 2.01 / 2.06 mV | 1.028 | 1.19 ms | 0 9 11 0 |
+| tt | A | 1.517 V | 47.4 mV | 30.1 dB | 1.85 / 1.66 mV | 0.895 | 0.849 ms | 9 0 0 10 |
+| tt | B | 1.514 V | 48.4 mV | 29.9 dB | 1.85 / 1.91 mV | 1.032 | 0.849 ms | 0 9 10 0 |
+| ss_cold | A | 1.400 V | 41.2 mV | 30.6 dB | 1.71 / 1.49 mV | 0.873 | 0.769 ms | 9 0 0 9 |
+| ss_cold | B | 1.397 V | 45.1 mV | 29.8 dB | 1.71 / 1.80 mV | 1.052 | 0.769 ms | 0 9 9 0 |
+| ff_hot | A | 1.647 V | 59.4 mV | 28.9 dB | 2.01 / 1.82 mV | 0.908 | 0.849 ms | 9 0 0 10 |
+| ff_hot | B | 1.644 V | 56.7 mV | 29.2 dB | 2.01 / 2.05 mV | 1.021 | 0.889 ms | 0 9 11 0 |
 
-The calibration at tt, heavy = 1, from `make calib-tr` (`signoff sim signoff/kumselfcapcal.toml calib
---corner tt --at heavy=1`) on commit e4b5e79, drv_out extracted: offset 47.4 mV, cut 30.10 dB, touch
-ratio 0.896, 0.849 ms, codes 9 0 0 10 (19 min of CPU, 1135 s). The logic picks electrode A, checks the
-comparator with 8 units on B twice (the CA saturates there), takes the coarse line (5, 5), (9, 9),
-(13, 13), steps back to (10, 10) and along the diagonal to (9, 9), tries r_b 13 and 5 and steps to 10,
-confirms s_a, confirms the diagonal, and stops with done (21 slots). After done the channel settles for
-16 drive periods (107 us, the CA's DC servo) before the touch is measured.
+In the run at tt with heavy = 1 (its run.log prints the codes at every change), the logic picks
+electrode A, checks the comparator with 8 units on B twice (the CA saturates there), takes the coarse
+line (5, 5), (9, 9), (13, 13), steps back to (10, 10) and along the diagonal to (9, 9), tries r_b 13 and
+5, steps to 10 and tries 11, confirms s_a (10 and 8), confirms the diagonal ((10, 11) and (8, 9)), and
+stops with done. After done the channel
+settles for 16 drive periods (107 us, the CA's DC servo) before the touch is measured. The plot below is
+of `make calib-tr` (`signoff sim signoff/kumselfcapcal.toml calib --corner tt --at heavy=1`) on commit
+e4b5e79, the same logic with a 100 ns step limit: the same codes and 0.849 ms.
 
 ![calibration at tt](doc/calib_tt.png)
 
@@ -196,12 +197,11 @@ downward s sweep) makes the bench print failures = 112 (30 of 41 cases).
 Flow (`make flow`, the command bench `flow`: flow/run.sh, flow/config.mk, flow/constraint.sdc): the
 kit's stock OpenROAD flow on ihp-sg13g2 at 1.2 MHz, CORNERS = slow fast, a 5 % derate, inputs at 50 %
 and outputs at 90 % of the period, CTS_CLUSTER_SIZE 8 and CTS_BUF_DISTANCE 50, the routing tracks on
-the cells' grid. In the CI run of commit dbdf7ec: 673 cells after synthesis, 728 placed and routed (68
-flip-flops, 21 clock buffers, 85 repair buffers) plus 1282 fillers, a 188 um square die at 40 %
-utilisation, 258 s of wall time on 2 cores (commits 0e953cb and 8523a4d, before the comparator check's
-failure was written as one condition: 633 cells, 680 placed, 226 and 241 s; 207 to 282 s in the runs
-before). The timing margin is large at 1.2 MHz: worst setup slack 82.1 ns against an output's 90 % delay
-budget, worst hold slack 0.12 ns, 0 routing violations, 0 slew, capacitance and fanout violations.
+the cells' grid. In the CI run of commit 4b429d8: 1177 cells after synthesis, 1223 placed and routed
+(106 flip-flops, 27 clock buffers and 6 clock inverters, 129 repair buffers) plus 2322 fillers, a 235 um
+square die at 42 % utilisation, 319 s of wall time on 2 cores. The timing margin is large at 1.2 MHz:
+worst setup slack 82.0 ns against an output's 90 % delay budget, worst hold slack 0.12 ns, 0 routing
+violations, 0 slew, capacitance and fanout violations.
 
 ### Drawn output stage (drv_out)
 
@@ -241,15 +241,15 @@ are gone, since the extraction holds the gates' wiring across both arrays; those
 the pads stay. One calibration at tt with the extracted stage took 50 min 52 s (50 min of CPU, eight
 ngspice runs on the 8 cores): the channel holds 687 MOS against 615 with the schematic stage.
 
-`signoff run signoff/drv_out.toml` (run by `make check`, commit 0750853), drv_out extracted alone
+`signoff run signoff/drv_out.toml` (run by `make check`, commit 4b429d8), drv_out extracted alone
 in its bench (drv_ota, bias, the ladders and the CA as schematic loads):
 
 | row | figure as signoff printed it | netlist |
 |---|---|---|
 | strength_step | 1.25893 % (at least 0.625, at most 1.875) at ss_cold; 368 values from 1.2533 to 1.2589 | drv_out extracted |
-| strength_monotonic | 0.628295 % (at least 0) at tt sample 5; 5 values from 0.6283 to 1.0022 | drv_out extracted |
+| strength_monotonic | 0.628024 % (at least 0) at tt sample 5; 5 values from 0.62802 to 1.0022 | drv_out extracted |
 
-Checks of that run: lock PASS (0 s); drc PASS (27 s); lvs PASS (2 s); pex PASS (2 s); lef N/A; spec PASS (3701 s); rebuilt N/A; goals N/A; faults PASS (11 s); verdict PASS.
+Checks of that run: lock PASS (0 s); drc PASS (26 s); lvs PASS (28 s); pex PASS (27 s); lef N/A; spec PASS (769 s); rebuilt N/A; goals N/A; faults PASS (7 s); verdict PASS.
 
 ### Channel model (Verilog-A)
 
@@ -260,9 +260,9 @@ which runs in d_cosim as on transistors:
 | module | what it computes |
 |---|---|
 | kscc_panel | Rp from the pad to the electrode node, Cp there; the mismatch and the touch capacitors behind 5 ohm switches closed smoothly by their control voltages |
-| kscc_drv | a CM loop i = g0 / (1 + s / 2 pi fp) (VDRV - (V_XA + V_XB) / 2) whose whole current, panel and feedback networks alike, splits (80 + w_a(s_a)) : (80 + w_b(s_b)) (design review R3), w the sum of the groups that are on; output conductance go n / 80 a side |
-| kscc_pir | R(code) = r0 + sum of the bit steps that are in, shunt C(code) = c0 + sum, half at each end |
-| kscc_ca | VOD = vsat tanh(A(s) (V_XA - V_XB) / vsat), A(s) = a0 / (1 + s a0 / 2 pi fu); RFB || CFB from VON to XA and VOP to XB; the DC servo's current VOD / rfb x 2 pi fservo / s; outputs at vcm +- VOD / 2 |
+| kscc_drv | a CM loop i = g0 / (1 + s / 2 pi fp) (VDRV - (V_XA + V_XB) / 2) whose whole current, panel and feedback networks alike, splits (80 + w_a(s_a)) : (80 + w_b(s_b)) (design review R3), w the sum of the groups that are on; output conductance go n / 80 and capacitance co a side |
+| kscc_pir | R(code) = r0 + sum of the bit steps that are in, shunt C(code) = c0 + sum, CX(code) of it at the driver end and the rest at the pad |
+| kscc_ca | VOD = vsat tanh(A(s) (V_XA - V_XB) / vsat), A(s) = a0 / (1 + s a0 / 2 pi fu); RFB || CFB from VON to XA and VOP to XB; the DC servo's current VOD / rfb x 2 pi fservo / s, held while HOLD is high; input capacitance cin a side; outputs at vcm +- VOD / 2 |
 | kscc_magdet | held level h(peak of VOP - VON), piecewise linear through the extracted table (floor and slope kept: design review R17); the window latch set by PK_RST and cleared by CMP_CLK, the written hold charged through a smooth diode, reset, droop |
 | kscc_comp | a regenerative decision on HA - HB - offset at CLK's rise, held while CLK is low |
 
@@ -280,9 +280,9 @@ a doubled or negated parameter, missing and garbled records).
 | parameter (model_params.spice of the CI run) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | drive weights of groups 1, 2, 4, 8, 16 (output A; B within 1e-4) | 1.0000 2.0000 4.0002 8.0005 16.0009 | 1.0000 2.0000 4.0003 8.0006 16.0011 | 1.0000 2.0000 4.0002 8.0004 16.0008 |
-| CM loop g0 / pole / output conductance | 3.52 S / 4.11 kHz / 5.90 uS | 3.56 S / 3.94 kHz / 6.45 uS | 4.61 S / 2.54 kHz / 5.22 uS |
-| ladder R(0) / step of bit 0 / C(0) | 142.6 ohm / 20.51 ohm / 4.16 pF | 155.5 ohm / 22.33 ohm / 3.96 pF | 135.1 ohm / 18.37 ohm / 4.46 pF |
-| CA RFB / CFB | 197.6 kOhm / 20.05 pF | 215.8 kOhm / 22.04 pF | 179.8 kOhm / 18.05 pF |
+| CM loop g0 / pole / output conductance / output capacitance | 3.52 S / 4.11 kHz / 5.90 uS / 2.50 pF | 3.56 S / 3.94 kHz / 6.45 uS / 2.70 pF | 4.61 S / 2.54 kHz / 5.22 uS / 2.29 pF |
+| ladder R(0) / step of bit 0 / C(0) / its share at X | 142.6 ohm / 20.51 ohm / 4.16 pF / 3.44 pF | 155.5 ohm / 22.33 ohm / 3.96 pF / 3.27 pF | 135.1 ohm / 18.37 ohm / 4.46 pF / 3.70 pF |
+| CA RFB / CFB / input capacitance | 197.6 kOhm / 20.05 pF / 1.57 pF | 215.8 kOhm / 22.04 pF / 1.52 pF | 179.8 kOhm / 18.05 pF / 1.52 pF |
 | CA a0 / fu / vsat / servo corner | 305 / 19.5 MHz / 3.08 V / 3.46 kHz | 345 / 18.4 MHz / 2.87 V / 3.00 kHz | 233 / 18.0 MHz / 3.34 V / 4.00 kHz |
 | detector floor / slope 0.05..0.2 V / droop | 0.536 V / 0.49 / 4.8 V/s | 0.408 V / 0.50 / 2.8 V/s | 0.683 V / 0.47 / 7.9 V/s |
 | comparator offset | -0.141 mV | -0.141 mV | -0.172 mV |
@@ -291,26 +291,29 @@ a doubled or negated parameter, missing and garbled records).
 The command bench `model` (`python3 -m kscc.model`, signoff/kumselfcapcal.toml) then calibrates the model
 channel (benches/model/channel.sp) with the 12 % on A and on B, and runs the model and the transistor
 channel (benches/model/fixed_tr.sp: every block a schematic but drv_out, extracted; from zero with the
-supplies ramped, 10 periods) at the fixed mid code s_a = 16, r_b = 8 (s_b = r_a = 0), 12 % on A. In the
-CI run above (rows model_cut, model_cut_stretch, model_cal_time and model_agree in its table), each
-corner's figures as the bench printed them:
+supplies ramped, 42 periods, the last two read) at the fixed mid code s_a = 16, r_b = 8 (s_b = r_a = 0),
+12 % on A, and again at the codes that the model's calibration with 12 % on A ended on. In the CI run
+above (rows model_cut, model_cut_stretch, model_cal_time, model_agree and model_agree_cal in its
+tables), each corner's figures as the bench printed them:
 
-| corner | heavy | offset before | offset after | cut | touch ratio | calibration time | codes s_a s_b r_a r_b | fixed code: model / transistors | agree |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | A | 1.537 V | 42.2 mV | 31.2 dB | 0.918 | 1.44 ms | 9 0 0 9 | 1.2912 / 1.3076 V | 1.26 % |
-| tt | B | 1.537 V | 42.2 mV | 31.2 dB | 1.029 | 1.16 ms | 0 9 9 0 |  |  |
-| ss_cold | A | 1.419 V | 35.4 mV | 32.1 dB | 0.914 | 1.12 ms | 9 0 0 9 | 1.1812 / 1.1973 V | 1.35 % |
-| ss_cold | B | 1.418 V | 35.4 mV | 32.0 dB | 1.016 | 1.16 ms | 0 9 9 0 |  |  |
-| ff_hot | A | 1.656 V | 35.3 mV | 33.4 dB | 0.913 | 1.12 ms | 9 0 0 10 | 1.4104 / 1.4359 V | 1.77 % |
-| ff_hot | B | 1.656 V | 35.3 mV | 33.4 dB | 1.028 | 1.16 ms | 0 9 10 0 |  |  |
+| corner | heavy | offset before | offset after | cut | touch ratio | calibration time | codes s_a s_b r_a r_b | fixed code: model / transistors | agree | calibrated codes: model / transistors | agree |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | A | 1.536 V | 47.6 mV | 30.2 dB | 0.898 | 0.849 ms | 9 0 0 10 | 1.3302 / 1.3108 V | 1.48 % | 47.6 / 47.4 mV | 0.53 % |
+| tt | B | 1.536 V | 47.6 mV | 30.2 dB | 1.033 | 0.849 ms | 0 9 10 0 |  |  |  |  |
+| ss_cold | A | 1.418 V | 46.5 mV | 29.7 dB | 0.871 | 0.769 ms | 9 0 0 9 | 1.2176 / 1.2009 V | 1.40 % | 46.5 / 41.2 mV | 12.87 % |
+| ss_cold | B | 1.418 V | 46.5 mV | 29.7 dB | 1.063 | 0.769 ms | 0 9 9 0 |  |  |  |  |
+| ff_hot | A | 1.656 V | 50.4 mV | 30.3 dB | 0.910 | 0.889 ms | 9 0 0 11 | 1.4499 / 1.4378 V | 0.85 % | 50.5 / 56.5 mV | 10.75 % |
+| ff_hot | B | 1.656 V | 50.4 mV | 30.3 dB | 1.019 | 0.889 ms | 0 9 11 0 |  |  |  |  |
 
 Against the transistors' calibration in the same run (Calibration on the whole channel, above): the model
-picks the same s (9) at every corner and on both sides, and the same r at ss_cold, one step lower at tt
-and ff_hot (9 against 10, 10 against 11); its offset before calibration is 0.6 to 1.4 % above the
-transistors', its residual after calibration lower (35 to 42 mV against 41 to 57 mV), so its cut reads 1.1
-to 4.2 dB better. The model keeps the detector's floor and slope and the comparator's offset (design
-review R17); which of what it leaves out (the drawn stage's PG/NG coupling, the detector's dependence on
-the drive phase, the CA's output CM ripple) makes the rest of the difference was not isolated.
+picks the same codes at every corner and on both sides but ff_hot with 12 % on A, where its r_b is one
+step higher (11 against 10). Its offset before calibration is 0.5 to 1.5 % above the transistors', and
+its residual after calibration reads 46.5 to 50.4 mV against 41.2 to 59.4 mV, so its cut is 29.7 to
+30.3 dB against 28.9 to 30.6 dB. At the calibrated codes the two agree within 0.53 % at tt but differ by
+12.9 % at ss_cold and 10.8 % at ff_hot. The model keeps the
+detector's floor and slope and the comparator's offset (design review R17); which of what it leaves out
+(the drawn stage's PG/NG coupling, the detector's dependence on the drive phase, the CA's output CM
+ripple) makes the rest of the difference was not isolated.
 
 Long records on the model (`make model-records`: the parameters from `signoff sim
 signoff/kumselfcapcal.toml model --corner tt -D model_parts=calib`, then `python3 -m kscc.records`):
@@ -326,7 +329,7 @@ records name.
 
 ![model: cut over mismatch and Rp](doc/model_records_cut.png)
 
-### Calibration with mismatch (outside CI)
+### Calibration with mismatch (outside CI; commit 371637d, the logic of 48-clock slots and the coarse line)
 
 `make calib-mismatch HEAVY=2` (`signoff sim signoff/kumselfcapcal.toml calib --corner tt --at heavy=2
 --samples 3`): the nominal run and three fixed-seed mismatch samples (the kit's MOS, rppd and cmim
@@ -392,8 +395,9 @@ model's Verilog-A), Icarus Verilog 13 (with libvvp, for d_cosim's ivlng, and the
 and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (the logic's flow), KLayout 0.30 (the layout script and the kit's DRC deck), Magic and
 Netgen (extraction and LVS, through signoff), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with pip, and
 `signoff`, the sign-off command that judges every row (`signoff help`). Its last line is the verdict:
-only SIGNOFF PASS is signed off. Both configurations end SIGNOFF PASS (the CI runs of commits 0e953cb, 8523a4d and dbdf7ec);
-signoff/pending, the list that CI prints, holds only the project's own budget of CI time.
+only SIGNOFF PASS is signed off. Both configurations end SIGNOFF PASS (the CI runs of commits 0e953cb, 8523a4d, dbdf7ec and 4b429d8);
+signoff/pending, the list that CI prints, holds the drawing of the ladders and the comparator (not
+built yet) and the project's own budget of CI time.
 
 ## Layout of the repository
 
@@ -431,7 +435,9 @@ Measured on this machine (8 cores). One calib run at tt on one core:
 - in the CI run of commit 0750853 (the channel's configuration on 6 cores, the drawn stage's on 3):
   about 57 to 69 min of CPU each (read from the running processes), 65 to 79 min from the run files being written to their records (three of them waited about 3 minutes for the model bench);
 - 48-clock slots, the servo held, the coarse line (commit e4b5e79, the same `signoff sim` command with
-  100 ns step limit, five other calib runs beside it): 1135 s of CPU, calibration 0.849 ms.
+  100 ns step limit, five other calib runs beside it): 1135 s of CPU, calibration 0.849 ms;
+- in the CI run of commit 4b429d8 (the same logic, a 50 ns step limit, eight simulations on the 8 cores):
+  22 to 23 min from each calib run's deck written to its record.
 
 The whole CI (`.ci/run` on a clean clone beside ../shared with an empty HOME): first cut 53 min 50 s;
 commit c7d3b36 (schematic stage) 74 min 40 s with `make calib-mismatch` beside it; commit 3cbe792 (drv_out
@@ -447,7 +453,11 @@ for its first 40 minutes, SIGNOFF PASS for both configurations; commit 8523a4d (
 Python, docs), nothing else running: 42 min 57 s (`make check` 2575 s, the calib runs 29 to 31 min each),
 SIGNOFF PASS for both, every figure as in the run of 0e953cb; commit dbdf7ec (the check's failure as one
 condition, comments): 42 min 4 s (`make check` 2522 s), SIGNOFF PASS for both, every channel figure as
-before but the flow's (setup 82.09 ns, hold 0.1238 ns).
+before but the flow's (setup 82.09 ns, hold 0.1238 ns); commit 85bf698 (48-clock slots, the servo held):
+29 min 9 s with one nice-19 calibration beside it, SIGNOFF FAIL for the channel (stab_ca at ss_cold:
+doc/failures.md); commit 4b429d8 (stab_ca's defined start), nothing else running: 32 min 14 s (`make
+check` 1930 s; the last calib run started 5 min after the others, for want of a free core, and ended
+4.5 min before the whole run did), SIGNOFF PASS for both.
 
 What changed in between (doc/failures.md has the profile): the level shifters lost their pre-driver
 inverters (84 MOS) and got them back (every calibration stop of this round came at a level shifter's slow

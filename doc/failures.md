@@ -499,12 +499,12 @@ solve their operating point cold, and with the hold switch's nodes in the servo 
 another state. Fix: the defined start of design review R39: at each level the deck is loaded again with
 the walk's node voltages as node sets (benches/ic/nodeset.inc). Run: `signoff sim
 signoff/kumselfcapcal.toml stab_ca --corner ss_cold,tt,ff_hot`: ca_stability 96.917 deg at ss_cold,
-ca_loop_gain 6.610 at ff_hot (96.917 and 6.610 in the CI run of commit dbdf7ec), no fallback note. Not
-run since in a whole CI run.
+ca_loop_gain 6.610 at ff_hot (96.917 and 6.610 in the CI run of commit dbdf7ec), no fallback note. The
+CI run of commit 4b429d8 gave the same two figures, SIGNOFF PASS for the channel.
 
 ## 2026-12-22, datasheet: the generator does not read the new model records
 Symptom: `make datasheet DS_ARGS="--root ..."` on the CI run of commit 85bf698 stopped: "doc/model_records.md:
 no generated-by line, cut summary or worst calibration time". Cause: the records' page gained a section
 and a new heading, and kscc/datasheet.py read the old one. Fix: the reader takes both forms of the
 worst-time line; the same command then wrote a datasheet of that run into a scratch folder. doc/datasheet.md
-stays the one of commit dbdf7ec's passing run until a passing run of this round.
+was regenerated from the passing CI run that followed.
