@@ -115,6 +115,7 @@ def calib_figures(folder: Path):
         raise ValueError("calib.dat: reset never released or done never rose")
     if np.any(c["err"] > LOGIC_THRESHOLD):
         raise ValueError("calib.dat: the logic's comparator check failed (err rose; codes 0)")
+    # offset_peak_v, the row's locked figure name, carries the 150 kHz amplitude, not the peak
     figs = {"offset_before_v": before, "offset_peak_v": after, "cut_db": 20 * np.log10(before / after),
             "touch_ref_mv": touch_ref * 1e3, "touch_after_mv": touch_after * 1e3,
             "touch_ratio": touch_after / touch_ref, "cal_time_ms": (t[done[0]] - t[rst[0]]) * 1e3}

@@ -46,8 +46,9 @@ is its schematic (spice/*.spice, with junction areas and estimated wire loads). 
 says which: "drv_out extracted" means the rest of that bench is schematic; "model" is the Verilog-A model
 with its parameters from that corner's block simulations (below, Channel model). signoff's words "met on
 the schematic" mean that the configuration (kind models) has no layout of its own to judge a row on; the
-column says what was simulated. Run of 2026-12-23 on commit 4b429d8 (`.ci/run` on a clean clone with an
-empty HOME): SIGNOFF PASS for both configurations.
+column says what was simulated. Run of 2026-12-23 on commit 333d05d (`.ci/run` on a clean clone with an
+empty HOME): SIGNOFF PASS for both configurations. The run of commit 4b429d8 before it printed the same
+values (spec/values.csv of both configurations byte for byte).
 
 | row | figure as signoff printed it: worst value (limit) where; range over corners, heavy sides and samples | netlist |
 |---|---|---|
@@ -197,9 +198,9 @@ downward s sweep) makes the bench print failures = 112 (30 of 41 cases).
 Flow (`make flow`, the command bench `flow`: flow/run.sh, flow/config.mk, flow/constraint.sdc): the
 kit's stock OpenROAD flow on ihp-sg13g2 at 1.2 MHz, CORNERS = slow fast, a 5 % derate, inputs at 50 %
 and outputs at 90 % of the period, CTS_CLUSTER_SIZE 8 and CTS_BUF_DISTANCE 50, the routing tracks on
-the cells' grid. In the CI run of commit 4b429d8: 1177 cells after synthesis, 1223 placed and routed
+the cells' grid. In the CI run of commit 333d05d: 1177 cells after synthesis, 1223 placed and routed
 (106 flip-flops, 27 clock buffers and 6 clock inverters, 129 repair buffers) plus 2322 fillers, a 235 um
-square die at 42 % utilisation, 319 s of wall time on 2 cores. The timing margin is large at 1.2 MHz:
+square die at 42 % utilisation, 262 s of wall time on 2 cores (319 s in the run of commit 4b429d8). The timing margin is large at 1.2 MHz:
 worst setup slack 82.0 ns against an output's 90 % delay budget, worst hold slack 0.12 ns, 0 routing
 violations, 0 slew, capacitance and fanout violations.
 
@@ -241,7 +242,7 @@ are gone, since the extraction holds the gates' wiring across both arrays; those
 the pads stay. One calibration at tt with the extracted stage took 50 min 52 s (50 min of CPU, eight
 ngspice runs on the 8 cores): the channel holds 687 MOS against 615 with the schematic stage.
 
-`signoff run signoff/drv_out.toml` (run by `make check`, commit 4b429d8), drv_out extracted alone
+`signoff run signoff/drv_out.toml` (run by `make check`, commit 333d05d), drv_out extracted alone
 in its bench (drv_ota, bias, the ladders and the CA as schematic loads):
 
 | row | figure as signoff printed it | netlist |
@@ -249,7 +250,7 @@ in its bench (drv_ota, bias, the ladders and the CA as schematic loads):
 | strength_step | 1.25893 % (at least 0.625, at most 1.875) at ss_cold; 368 values from 1.2533 to 1.2589 | drv_out extracted |
 | strength_monotonic | 0.628024 % (at least 0) at tt sample 5; 5 values from 0.62802 to 1.0022 | drv_out extracted |
 
-Checks of that run: lock PASS (0 s); drc PASS (26 s); lvs PASS (28 s); pex PASS (27 s); lef N/A; spec PASS (769 s); rebuilt N/A; goals N/A; faults PASS (7 s); verdict PASS.
+Checks of that run: lock PASS (0 s); drc PASS (27 s); lvs PASS (11 s); pex PASS (11 s); lef N/A; spec PASS (672 s); rebuilt N/A; goals N/A; faults PASS (6 s); verdict PASS.
 
 ### Channel model (Verilog-A)
 
@@ -395,7 +396,7 @@ model's Verilog-A), Icarus Verilog 13 (with libvvp, for d_cosim's ivlng, and the
 and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (the logic's flow), KLayout 0.30 (the layout script and the kit's DRC deck), Magic and
 Netgen (extraction and LVS, through signoff), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with pip, and
 `signoff`, the sign-off command that judges every row (`signoff help`). Its last line is the verdict:
-only SIGNOFF PASS is signed off. Both configurations end SIGNOFF PASS (the CI runs of commits 0e953cb, 8523a4d, dbdf7ec and 4b429d8);
+only SIGNOFF PASS is signed off. Both configurations end SIGNOFF PASS (the CI runs of commits 0e953cb, 8523a4d, dbdf7ec, 4b429d8 and 333d05d);
 signoff/pending, the list that CI prints, holds the drawing of the ladders and the comparator (not
 built yet) and the project's own budget of CI time.
 
@@ -436,8 +437,8 @@ Measured on this machine (8 cores). One calib run at tt on one core:
   about 57 to 69 min of CPU each (read from the running processes), 65 to 79 min from the run files being written to their records (three of them waited about 3 minutes for the model bench);
 - 48-clock slots, the servo held, the coarse line (commit e4b5e79, the same `signoff sim` command with
   100 ns step limit, five other calib runs beside it): 1135 s of CPU, calibration 0.849 ms;
-- in the CI run of commit 4b429d8 (the same logic, a 50 ns step limit, eight simulations on the 8 cores):
-  22 to 23 min from each calib run's deck written to its record.
+- in the CI runs of commits 4b429d8 and 333d05d (the same logic, a 50 ns step limit, eight simulations on
+  the 8 cores): 22 to 23 min and 17 to 18 min from each calib run's deck written to its record.
 
 The whole CI (`.ci/run` on a clean clone beside ../shared with an empty HOME): first cut 53 min 50 s;
 commit c7d3b36 (schematic stage) 74 min 40 s with `make calib-mismatch` beside it; commit 3cbe792 (drv_out
@@ -457,7 +458,9 @@ before but the flow's (setup 82.09 ns, hold 0.1238 ns); commit 85bf698 (48-clock
 29 min 9 s with one nice-19 calibration beside it, SIGNOFF FAIL for the channel (stab_ca at ss_cold:
 doc/failures.md); commit 4b429d8 (stab_ca's defined start), nothing else running: 32 min 14 s (`make
 check` 1930 s; the last calib run started 5 min after the others, for want of a free core, and ended
-4.5 min before the whole run did), SIGNOFF PASS for both.
+4.5 min before the whole run did), SIGNOFF PASS for both; commit 333d05d (documents only), nothing else
+running: 26 min 55 s (`make check` 1612 s, the same wait of 4 min for the last calib run), SIGNOFF PASS
+for both, every figure as in the run of 4b429d8.
 
 What changed in between (doc/failures.md has the profile): the level shifters lost their pre-driver
 inverters (84 MOS) and got them back (every calibration stop of this round came at a level shifter's slow
@@ -465,5 +468,6 @@ edge without them), the detector's resistor units became one device a resistor, 
 at the code expected from s (the calibration ends 0.25 ms sooner in simulated time), and the calib deck
 runs the KLU solver (33 against 39 min side by side, it ran through both runs the default solver stopped, but stopped another at ss_cold until the pre-drivers came back); against that, the
 CA's DC servo added devices and two 12 pF integrators, the first window moved to 133 us (after the servo
-settles) and the after-calibration windows to 107 us after done. Both figures are still over the plan
-(20 min a calib run, 30 min for CI): signoff/pending, ci_time.
+settles) and the after-calibration windows to 107 us after done. The run of commit 333d05d is within the
+plan (20 min a calib run, 30 min for CI), the run of 4b429d8 with the same benches and figures over it:
+ci_time stays on signoff/pending until the budget holds from run to run.

@@ -500,7 +500,7 @@ another state. Fix: the defined start of design review R39: at each level the de
 the walk's node voltages as node sets (benches/ic/nodeset.inc). Run: `signoff sim
 signoff/kumselfcapcal.toml stab_ca --corner ss_cold,tt,ff_hot`: ca_stability 96.917 deg at ss_cold,
 ca_loop_gain 6.610 at ff_hot (96.917 and 6.610 in the CI run of commit dbdf7ec), no fallback note. The
-CI run of commit 4b429d8 gave the same two figures, SIGNOFF PASS for the channel.
+CI runs of commits 4b429d8 and 333d05d gave the same two figures, SIGNOFF PASS for the channel.
 
 ## 2026-12-22, datasheet: the generator does not read the new model records
 Symptom: `make datasheet DS_ARGS="--root ..."` on the CI run of commit 85bf698 stopped: "doc/model_records.md:
