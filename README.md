@@ -460,7 +460,8 @@ doc/failures.md); commit 4b429d8 (stab_ca's defined start), nothing else running
 check` 1930 s; the last calib run started 5 min after the others, for want of a free core, and ended
 4.5 min before the whole run did), SIGNOFF PASS for both; commit 333d05d (documents only), nothing else
 running: 26 min 55 s (`make check` 1612 s, the same wait of 4 min for the last calib run), SIGNOFF PASS
-for both, every figure as in the run of 4b429d8.
+for both, every figure as in the run of 4b429d8; commit 8de1bd1 (documents and a comment): 26 min 20 s
+(`make check` 1578 s), SIGNOFF PASS for both, the same values.
 
 What changed in between (doc/failures.md has the profile): the level shifters lost their pre-driver
 inverters (84 MOS) and got them back (every calibration stop of this round came at a level shifter's slow
@@ -468,6 +469,7 @@ edge without them), the detector's resistor units became one device a resistor, 
 at the code expected from s (the calibration ends 0.25 ms sooner in simulated time), and the calib deck
 runs the KLU solver (33 against 39 min side by side, it ran through both runs the default solver stopped, but stopped another at ss_cold until the pre-drivers came back); against that, the
 CA's DC servo added devices and two 12 pF integrators, the first window moved to 133 us (after the servo
-settles) and the after-calibration windows to 107 us after done. The run of commit 333d05d is within the
-plan (20 min a calib run, 30 min for CI), the run of 4b429d8 with the same benches and figures over it:
+settles) and the after-calibration windows to 107 us after done. The runs of commits 333d05d and 8de1bd1
+are within the plan (20 min a calib run, 30 min for CI), the run of 4b429d8 with the same benches and
+figures over it:
 ci_time stays on signoff/pending until the budget holds from run to run.
