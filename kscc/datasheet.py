@@ -338,6 +338,12 @@ def check_sim_deck(run_folder, commit, deck):
 
 # ---------------------------------------------------------------- pins
 
+def bus(word):
+    """The pins of a name: LSA0..4 is LSA0 LSA1 LSA2 LSA3 LSA4, any other word itself."""
+    m = re.fullmatch(r"([A-Z]+)(\d+)\.\.(\d+)", word)
+    return [f"{m[1]}{k}" for k in range(int(m[2]), int(m[3]) + 1)] if m else [word]
+
+
 def channel_pins(text):
     """The channel's ports from spice/channel.spice: the `.subckt channel` line (with its + lines) and the
     port comments above it ('*   NAMES   what'); every port must be described."""
@@ -359,12 +365,7 @@ def channel_pins(text):
         if not m:
             raise DatasheetError(f"spice/channel.spice: unparsed port comment {l!r}")
         described.append((m[1], m[2]))
-    named = {}
-    for names, what in described:
-        for word in names.split():
-            m = re.fullmatch(r"([A-Z]+)(\d+)\.\.(\d+)", word)
-            for p in ([f"{m[1]}{k}" for k in range(int(m[2]), int(m[3]) + 1)] if m else [word]):
-                named[p] = names
+    named = {p: names for names, what in described for word in names.split() for p in bus(word)}
     if missing := [p for p in ports if p not in named]:
         raise DatasheetError(f"spice/channel.spice: ports without a comment: {', '.join(missing)}")
     if extra := [p for p in named if p not in ports]:
@@ -393,10 +394,8 @@ def wiring(lpins, ports):
     """Each logic pin's channel pin; every 1.2 V port of the channel is wired to exactly one logic pin."""
     wired = []
     for p in lpins:
-        names = LOGIC_TO_CHANNEL.get(p["name"], "")
-        m = re.fullmatch(r"([A-Z]+)(\d+)\.\.(\d+)", names)
-        wired += [f"{m[1]}{k}" for k in range(int(m[2]), int(m[3]) + 1)] if m else ([names] if names else [])
-        p["channel"] = names or "-"
+        p["channel"] = LOGIC_TO_CHANNEL.get(p["name"], "-")
+        wired += bus(p["channel"]) if p["channel"] != "-" else []
     logic_ports = [q for q in ports if q.startswith("L")]
     if sorted(wired) != sorted(logic_ports):
         raise DatasheetError("the logic's pins and the channel's 1.2 V ports differ: logic wires "
@@ -487,10 +486,8 @@ def cell(text):
 
 
 # words beside a row's locked description
-ROW_NOTES = {
-    "offset": "the figure is the 150 kHz amplitude of VOP - VON; the peak, which adds the servo's DC and "
-              "the harmonics, is not what this row reports",
-}
+PEAK_NOT_REPORTED = "the peak of VOP - VON, which adds the servo's DC and the harmonics, is not what row offset reports"
+ROW_NOTES = {"offset": f"the figure is the 150 kHz amplitude of VOP - VON; {PEAK_NOT_REPORTED}"}
 
 
 def rows_table(cfg, rows, run):
@@ -678,8 +675,7 @@ def _generate(root, commit, sims, out, scratch):
         f"`signoff run signoff/kumselfcapcal.toml` (`make check`) of commit {short}, calib at "
         f"{', '.join(dict.fromkeys(b[0] for b in bars))}, heavy = 1 (12 % on A) and 2 (on B); {nets}. "
         f"Offset = the 150 kHz amplitude of VOP - VON at codes 0 (before) and at the calibrated codes (after; "
-        f"row offset, {limit_text(row_of['offset'])}), as each run printed them. The row reports this "
-        f"amplitude, not the peak of VOP - VON, which adds the servo's DC and the harmonics.",
+        f"row offset, {limit_text(row_of['offset'])}), as each run printed them; {PEAK_NOT_REPORTED}.",
         f"the calib runs' post.log in {check_run}", plots.ds_offset, bars, row_of["offset"]["max"])
 
     lad = []

@@ -76,7 +76,7 @@ The worst value, where it occurred and whether the row is met are signoff's (rep
 | model_cut | Model, typical: calibration cuts the offset (12 % mismatch on each electrode in turn) | 30.1775 dB (tt) | - | at least 20 dB | met | tt | model (parameters from block simulations: drv_out extracted, rest schematic) | `signoff run signoff/kumselfcapcal.toml` (`make check`), commit 333d05d |
 | model_cut_stretch | Model, typical: offset cut, stretch goal | 30.1775 dB (tt) | - | at least 26 dB | met (stretch, gates nothing) | tt | model (parameters from block simulations: drv_out extracted, rest schematic) | `signoff run signoff/kumselfcapcal.toml` (`make check`), commit 333d05d |
 | model_cal_time | Model: calibration ends within this time of reset | 0.8892 ms (ff_hot); 3 values | tt 0.84915; ss_cold 0.7692; ff_hot 0.8892 | at most 8 ms | met | tt, ss_cold, ff_hot | model (parameters from block simulations: drv_out extracted, rest schematic) | `signoff run signoff/kumselfcapcal.toml` (`make check`), commit 333d05d |
-| offset | Transistors with the extracted output stage, calibrated codes: differential output peak (the figure is the 150 kHz amplitude of VOP - VON; the peak, which adds the servo's DC and the harmonics, is not what this row reports) | 0.0594456 V (ff_hot heavy=1); 6 values | tt heavy=1 0.0474378; tt heavy=2 0.0484232; ss_cold heavy=1 0.0412232; ss_cold heavy=2 0.0451054; ff_hot heavy=1 0.0594456; ff_hot heavy=2 0.0566821 | at most 0.8 V | met | tt, ss_cold, ff_hot; at heavy = 1 and 2 | drv_out extracted, rest schematic | `signoff run signoff/kumselfcapcal.toml` (`make check`), commit 333d05d |
+| offset | Transistors with the extracted output stage, calibrated codes: differential output peak (the figure is the 150 kHz amplitude of VOP - VON; the peak of VOP - VON, which adds the servo's DC and the harmonics, is not what row offset reports) | 0.0594456 V (ff_hot heavy=1); 6 values | tt heavy=1 0.0474378; tt heavy=2 0.0484232; ss_cold heavy=1 0.0412232; ss_cold heavy=2 0.0451054; ff_hot heavy=1 0.0594456; ff_hot heavy=2 0.0566821 | at most 0.8 V | met | tt, ss_cold, ff_hot; at heavy = 1 and 2 | drv_out extracted, rest schematic | `signoff run signoff/kumselfcapcal.toml` (`make check`), commit 333d05d |
 | driver_thd | Transistors: driver THD at 2.4 Vpp into full load at full code | -53.0902 dBc (ff_hot); 6 values | tt -54.9914..-54.7519 (2 values); ss_cold -56.0915..-55.8357 (2 values); ff_hot -53.4466..-53.0902 (2 values) | at most -36 dBc | met | tt, ss_cold, ff_hot | drv_out extracted, rest schematic | `signoff run signoff/kumselfcapcal.toml` (`make check`), commit 333d05d |
 | driver_thd_stretch | Transistors: driver THD, stretch goal | -53.0902 dBc (ff_hot); 6 values | tt -54.9914..-54.7519 (2 values); ss_cold -56.0915..-55.8357 (2 values); ff_hot -53.4466..-53.0902 (2 values) | at most -46 dBc | met (stretch, gates nothing) | tt, ss_cold, ff_hot | drv_out extracted, rest schematic | `signoff run signoff/kumselfcapcal.toml` (`make check`), commit 333d05d |
 | ladder_step | Transistors: each input-resistor ladder step, bypass resistance included | 23.308 ohm (ss_cold); 6 values | tt 19.787..20.963 (2 values); ss_cold 20.843..23.308 (2 values); ff_hot 17.573..18.91 (2 values) | at least 14 ohm, at most 26 ohm | met | tt, ss_cold, ff_hot | schematic | `signoff run signoff/kumselfcapcal.toml` (`make check`), commit 333d05d |
@@ -156,7 +156,7 @@ Not met in this run: none.
 
 ![Offset before and after calibration](ds_offset.png)
 
-`signoff run signoff/kumselfcapcal.toml` (`make check`) of commit 333d05d, calib at tt, ss_cold, ff_hot, heavy = 1 (12 % on A) and 2 (on B); drv_out extracted, rest schematic. Offset = the 150 kHz amplitude of VOP - VON at codes 0 (before) and at the calibrated codes (after; row offset, at most 0.8 V), as each run printed them. The row reports this amplitude, not the peak of VOP - VON, which adds the servo's DC and the harmonics.
+`signoff run signoff/kumselfcapcal.toml` (`make check`) of commit 333d05d, calib at tt, ss_cold, ff_hot, heavy = 1 (12 % on A) and 2 (on B); drv_out extracted, rest schematic. Offset = the 150 kHz amplitude of VOP - VON at codes 0 (before) and at the calibrated codes (after; row offset, at most 0.8 V), as each run printed them; the peak of VOP - VON, which adds the servo's DC and the harmonics, is not what row offset reports.
 
 ### Input-resistor ladder: R against code
 
