@@ -17,7 +17,8 @@ drawn instance's fingers merged into one device) with the other blocks as schema
 ``model``, its parameters from that corner's block simulations). "CI run" is ``signoff run signoff/kumselfcapcal.toml``
 as ``.ci/run`` calls it (``make check``), at the corners the row names; "sim" is
 ``signoff sim signoff/kumselfcapcal.toml BENCH --corner CORNER``. Severity: serious (a row or the
-function fails, or the plan can't be met), moderate (a figure is wrong or a margin is gone), minor.
+function fails, or the plan can't be met), moderate (a figure is wrong or a margin is gone), minor, and
+observation (no fault: a property of the design that the model must keep).
 
 .. list-table::
    :header-rows: 1
@@ -67,7 +68,7 @@ function fails, or the plan can't be met), moderate (a figure is wrong or a marg
      - Six whole-channel calibrations may not fit CI (6..60 min a run)
      - serious
      - Early-stopping sweeps; the calib run measured and its minutes set; times recorded
-     - README (times of this round); still over the plan: signoff/pending ci_time
+     - README (times of this round); CI runs of commits 333d05d and 8de1bd1: 26 min 55 s and 26 min 20 s, within the 30-minute plan (4b429d8: 32 min 14 s with the same benches)
    * - R9
      - Single-code sweeps stop one diagonal step short of the best lattice point (26 dB stretch unreachable)
      - moderate
@@ -102,7 +103,7 @@ function fails, or the plan can't be met), moderate (a figure is wrong or a marg
      - One calib run took 47 min on one core, CI 54 min on 8 cores
      - serious
      - Profiled (ngspice rusage, time points per clock of a slot): the 21 level shifters took about 60 % of the matrix load time; they lost their pre-driver inverters (84 MOS; restored when the calibration runs stopped at logic edges, doc/failures.md), the detector's 110 resistor units became 12 devices, the first r sweep starts at the code expected from s, the bench's clock and windows were mended, and the calib deck runs the KLU solver; the DC servo and the settled measurement windows took back part of the gain; third round: fewer slots (a coarse line of s and r, coarse r trials, a diagonal sweep, stops on confirmation and on a cycle: 21 slots, 0.85 ms at tt against 27 slots, 1.10 ms), defined operating points for drv_step (CPU of a tt run with its samples 2153 -> 416 s), make check with the channel's calib runs first on 8 simulations at once
-     - Own row cal_time (at most 1 ms, every corner, both sides); one calib run at tt 1135 s of CPU (``signoff sim ... calib --corner tt --at heavy=1``, 100 ns step limit; the 50 ns limit that followed not timed alone); README (calib and CI times); CI time: signoff/pending ci_time while over 30 min
+     - Own row cal_time (at most 1 ms, every corner, both sides); one calib run at tt 1135 s of CPU (``signoff sim ... calib --corner tt --at heavy=1``, 100 ns step limit; the 50 ns limit that followed not timed alone); README (calib and CI times); CI runs of commits 333d05d and 8de1bd1: calib runs 17 to 18 min each, CI 26 min 55 s and 26 min 20 s (4b429d8: 22 to 23 min and 32 min 14 s)
    * - R13
      - The review table was not where the specification puts it
      - minor
